@@ -1,0 +1,79 @@
+molvga bias_loop: phase margin of every bias loop, Tian's method
+.include ip/molvga.sp
+
+* PORTS AND SUPPLIES
+rport1 rfin 0 50
+rport2 rfout 0 50
+vsupply vcc_pad 0 {vdd}
+lbond_vcc vcc_pad vcc_wire 0.5n
+rbond_vcc vcc_wire vcc 0.2
+vlogic vddd_pad 0 {vddd}
+lbond_vddd vddd_pad vddd_wire 0.5n
+rbond_vddd vddd_wire vddd 0.2
+iref vcc_pad iref 100u
+vrange range_source 0 {vddd}
+rrange range_source range 200
+
+xdut rfin rfout vcc vddd 0 iref range molvga
+
+.control
+* LOOPS
+* One entry a loop in each list: the instance, the probe name (vloop_NAME in series, iloop_NAME into the node) and the injected node.
+set cells = ( xdut.xbias xdut.xbias xdut.xbias xdut.xbias xdut.xin xdut.xout )
+set loops = ( helper high cascode low in out )
+set nodes = ( helper_gate high_gate cascode_gate low_gate gate gate )
+
+let pm_deg = 1000
+let k = 0
+foreach loop $loops
+  let k = k + 1
+  set cell = $cells[$&k]
+  set node = $nodes[$&k]
+
+* voltage injection
+  alter @v.{$cell}.vloop_{$loop}[acmag] = 1
+  alter @i.{$cell}.iloop_{$loop}[acmag] = 0
+  ac dec 40 1k 100g
+  let injected = v({$cell}.{$node})
+  set voltage_plot = $curplot
+
+* current injection
+  alter @v.{$cell}.vloop_{$loop}[acmag] = 0
+  alter @i.{$cell}.iloop_{$loop}[acmag] = 1
+  ac dec 40 1k 100g
+  alter @i.{$cell}.iloop_{$loop}[acmag] = 0
+  let probe = i(v.{$cell}.vloop_{$loop})
+
+* Tian: T = (Tv Ti - 1)/(Tv + Ti + 2)
+  let tv = -({$voltage_plot}.injected + 1)/{$voltage_plot}.injected
+  let ti = -probe/(probe + 1)
+  let loop_gain = (tv*ti - 1)/(tv + ti + 2)
+  let gain_db = real(db(loop_gain))
+  let phase_deg = cph(loop_gain)*180/pi
+
+* least margin over every unity-gain crossing
+  let n = length(gain_db)
+  let below = gain_db[0,n-2]
+  let above = gain_db[1,n-1]
+  let crossing = (below*above) le 0
+  let margin = 180 + phase_deg[0,n-2]
+  let pm = vecmin(margin*crossing + 1000*(1 - crossing))
+* no crossing at all counts as a pass only if the gain never reaches 0 dB
+  if pm > 999
+    let pm = 180
+    if gain_db[0] > 0
+      let pm = -180
+    end
+  end
+  let frequency_below = real(frequency[0,n-2])
+  let pm_{$loop}_deg = pm
+  let dc_gain_{$loop}_db = gain_db[0]
+  let unity_{$loop}_mhz = vecmax(frequency_below*crossing)/1e6
+  print pm_{$loop}_deg dc_gain_{$loop}_db unity_{$loop}_mhz
+  if pm < pm_deg
+    let pm_deg = pm
+  end
+end
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,80 @@
+molvga function: power-up with VDDD absent, then both ranges with a 60 GHz tone
+.include ip/molvga.sp
+
+* TONE AND LOAD
+* 35.57 mV open circuit behind 50 ohm is -25 dBm available. The tone is on only around the
+* three windows, so the long power-up and settling run with large steps.
+venvelope envelope 0 pwl(0 0 298n 0 298.1n 1 301n 1 301.1n 0 398n 0 398.1n 1 401n 1 401.1n 0 498n 0 498.1n 1 501n 1)
+btone tone_source 0 v = 35.57m*v(envelope)*sin(2*3.141592653589793*60e9*time)
+rsource tone_source rfin 50
+rload rfout 0 50
+
+* SUPPLIES THROUGH BOND WIRES
+vsupply vcc_pad 0 pwl(0 0 10n {vdd})
+lbond_vcc vcc_pad vcc_wire 0.5n
+rbond_vcc vcc_wire vcc 0.2
+vlogic vddd_pad 0 pwl(0 0 302n 0 302.2n {vddd})
+lbond_vddd vddd_pad vddd_wire 0.5n
+rbond_vddd vddd_wire vddd 0.2
+iref vcc_pad iref pwl(0 0 10n 100u)
+
+* RANGE DRIVE
+* RANGE is high from the start, so the gating of the level shifter by VDDD is exercised
+vrange range_source 0 pwl(0 {vddd} 402n {vddd} 402.05n 0)
+rrange range_source range 200
+
+xdut rfin rfout vcc vddd 0 iref range molvga
+
+.control
+save v(vcc) v(xdut.xbias.cascode_replica) v(xdut.xbias.high_replica) v(xdut.xbias.low_collector) v(xdut.xbias.low_replica) v(xdut.xbias.master_collector) v(xdut.xbias.master_emitter) v(xdut.xbias.sink_cascode_emitter) v(xdut.xbias.sink_high_emitter) v(xdut.xbias.sink_low_emitter) v(xdut.xbias.source_collector) v(xdut.xbias.source_reference_emitter) v(rfout) i(vsupply) i(vlogic) v(vcc_pad) v(vddd_pad) v(xdut.vhi) v(xdut.vlo) v(xdut.vcb1) v(xdut.xout.cc) v(xdut.xout.refc) v(xdut.xin.cc) v(xdut.c1) v(xdut.xin.refc) v(xdut.c2) v(xdut.xout.dump) v(xdut.xout.e1) v(xdut.xout.e2) v(xdut.xout.e3) v(xdut.xout.e4) v(xdut.xout.e5) v(xdut.xout.e6) v(xdut.xout.e7) v(xdut.xout.e8) v(xdut.xout.bs1) v(xdut.xout.bs2) v(xdut.xout.bs3) v(xdut.xout.bs4) v(xdut.xout.bs5) v(xdut.xout.bs6) v(xdut.xout.bs7) v(xdut.xout.bs8) v(xdut.xout.bd1) v(xdut.xout.bd2) v(xdut.xout.bd3) v(xdut.xout.bd4) v(xdut.xout.bd5) v(xdut.xout.bd6) v(xdut.xout.bd7) v(xdut.xout.bd8)
+tran 0.5p 501n 0 50p
+
+* HBT VCE AND STEERING BASES
+let vce_ce_out = v(xdut.xout.cc)
+let vce_ref_out = v(xdut.xout.refc)
+let vce_ce_in = v(xdut.xin.cc)
+let vce_cb_in = v(xdut.c1) - v(xdut.xin.cc)
+let vce_ref_in = v(xdut.xin.refc)
+let vce_bias_master = v(xdut.xbias.master_collector) - v(xdut.xbias.master_emitter)
+let vce_bias_source_reference = v(xdut.xbias.source_collector) - v(xdut.xbias.source_reference_emitter)
+let vce_bias_sink_high = v(xdut.xbias.high_replica) - v(xdut.xbias.sink_high_emitter)
+let vce_bias_sink_cascode = v(xdut.xbias.cascode_replica) - v(xdut.xbias.sink_cascode_emitter)
+let vce_bias_sink_low = v(xdut.xbias.low_replica) - v(xdut.xbias.sink_low_emitter)
+let vce_bias_replica_high = v(vcc) - v(xdut.xbias.high_replica)
+let vce_bias_replica_cascode = v(vcc) - v(xdut.xbias.cascode_replica)
+let vce_bias_replica_low = v(xdut.xbias.low_collector) - v(xdut.xbias.low_replica)
+let vce_signal1 = v(xdut.c2) - v(xdut.xout.e1)
+let vce_signal2 = v(xdut.c2) - v(xdut.xout.e2)
+let vce_signal3 = v(xdut.c2) - v(xdut.xout.e3)
+let vce_signal4 = v(xdut.c2) - v(xdut.xout.e4)
+let vce_signal5 = v(xdut.c2) - v(xdut.xout.e5)
+let vce_signal6 = v(xdut.c2) - v(xdut.xout.e6)
+let vce_signal7 = v(xdut.c2) - v(xdut.xout.e7)
+let vce_signal8 = v(xdut.c2) - v(xdut.xout.e8)
+let vce_dump1 = v(xdut.xout.dump) - v(xdut.xout.e1)
+let vce_dump2 = v(xdut.xout.dump) - v(xdut.xout.e2)
+let vce_dump3 = v(xdut.xout.dump) - v(xdut.xout.e3)
+let vce_dump4 = v(xdut.xout.dump) - v(xdut.xout.e4)
+let vce_dump5 = v(xdut.xout.dump) - v(xdut.xout.e5)
+let vce_dump6 = v(xdut.xout.dump) - v(xdut.xout.e6)
+let vce_dump7 = v(xdut.xout.dump) - v(xdut.xout.e7)
+let vce_dump8 = v(xdut.xout.dump) - v(xdut.xout.e8)
+let base_signal1 = v(xdut.xout.bs1)
+let base_signal2 = v(xdut.xout.bs2)
+let base_signal3 = v(xdut.xout.bs3)
+let base_signal4 = v(xdut.xout.bs4)
+let base_signal5 = v(xdut.xout.bs5)
+let base_signal6 = v(xdut.xout.bs6)
+let base_signal7 = v(xdut.xout.bs7)
+let base_signal8 = v(xdut.xout.bs8)
+let base_dump1 = v(xdut.xout.bd1)
+let base_dump2 = v(xdut.xout.bd2)
+let base_dump3 = v(xdut.xout.bd3)
+let base_dump4 = v(xdut.xout.bd4)
+let base_dump5 = v(xdut.xout.bd5)
+let base_dump6 = v(xdut.xout.bd6)
+let base_dump7 = v(xdut.xout.bd7)
+let base_dump8 = v(xdut.xout.bd8)
+write function.raw v(rfout) i(vsupply) i(vlogic) v(vcc_pad) v(vddd_pad) v(xdut.vhi) v(xdut.vlo) v(xdut.vcb1) v(xdut.xout.e1) v(xdut.xin.cc) vce_ce_out vce_ref_out vce_ce_in vce_cb_in vce_ref_in vce_signal1 vce_signal2 vce_signal3 vce_signal4 vce_signal5 vce_signal6 vce_signal7 vce_signal8 vce_dump1 vce_dump2 vce_dump3 vce_dump4 vce_dump5 vce_dump6 vce_dump7 vce_dump8 vce_bias_master vce_bias_source_reference vce_bias_sink_high vce_bias_sink_cascode vce_bias_sink_low vce_bias_replica_high vce_bias_replica_cascode vce_bias_replica_low base_signal1 base_signal2 base_signal3 base_signal4 base_signal5 base_signal6 base_signal7 base_signal8 base_dump1 base_dump2 base_dump3 base_dump4 base_dump5 base_dump6 base_dump7 base_dump8
+.endc
+.end

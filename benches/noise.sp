@@ -1,0 +1,50 @@
+molvga noise: noise figure at 60 GHz, high range
+.include ip/molvga.sp
+
+* PORTS
+vport1 source1 0 dc 0 ac 1
+rport1 source1 rfin 50
+rload rfout 0 50 noisy=0
+
+* SUPPLIES THROUGH BOND WIRES
+vsupply vcc_pad 0 {vdd}
+lbond_vcc vcc_pad vcc_wire 0.5n
+rbond_vcc vcc_wire vcc 0.2
+vlogic vddd_pad 0 {vddd}
+lbond_vddd vddd_pad vddd_wire 0.5n
+rbond_vddd vddd_wire vddd 0.2
+iref vcc_pad iref 100u
+vrange range_source 0 {vddd}
+rrange range_source range 200
+
+xdut rfin rfout vcc vddd 0 iref range molvga
+
+* NOISE REFERENCES
+* A plain 50 ohm against a noiseless one gives kT·50 at the node, which sets kT at the run's temperature.
+vreference reference_source 0 dc 0 ac 1
+rreference_ideal reference_source reference 50 noisy=0
+rreference reference 0 50
+
+* An rsil against a noiseless resistor must show its thermal noise, 4kT·R through the divider.
+vcheck check_source 0 dc 1 ac 1
+rcheck_ideal check_source check 77.63 noisy=0
+xrcheck check 0 0 rsil w=1u l=10u
+
+.control
+noise v(reference) vreference lin 1 60e9 60e9
+let thermal = onoise_spectrum*onoise_spectrum/50
+set thermal = "$&thermal"
+
+noise v(rfout) vport1 lin 1 60e9 60e9
+let nf = 10*log10(inoise_spectrum*inoise_spectrum/(4*$thermal*50))
+echo "nf_db = $&nf"
+
+op
+let rsil = 1/abs(i(vcheck)) - 77.63
+set rsil = "$&rsil"
+noise v(check) vcheck lin 1 1e9 1e9
+let expected = 4*$thermal*$rsil*(77.63/(77.63 + $rsil))^2
+let rsil_ratio = onoise_spectrum*onoise_spectrum/expected
+echo "rsil_noise_ratio = $&rsil_ratio"
+.endc
+.end

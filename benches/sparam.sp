@@ -1,0 +1,50 @@
+molvga sparam: two-port S-parameters in both ranges, 1 to 110 GHz
+.include ip/molvga.sp
+
+* PORTS
+vport1 source1 0 dc 0 ac 1
+rport1 source1 rfin 50
+vport2 source2 0 dc 0 ac 0
+rport2 source2 rfout 50
+
+* SUPPLIES THROUGH BOND WIRES
+vsupply vcc_pad 0 {vdd}
+lbond_vcc vcc_pad vcc_wire 0.5n
+rbond_vcc vcc_wire vcc 0.2
+vlogic vddd_pad 0 {vddd}
+lbond_vddd vddd_pad vddd_wire 0.5n
+rbond_vddd vddd_wire vddd 0.2
+iref vcc_pad iref 100u
+
+* RANGE DRIVE
+vrange range_source 0 {vddd}
+rrange range_source range 200
+
+xdut rfin rfout vcc vddd 0 iref range molvga
+
+.control
+set filetype=binary
+
+* HIGH RANGE
+ac lin 219 1e9 110e9
+write sp_high_p1.raw v(rfin) v(rfout)
+alter vport1 acmag = 0
+alter vport2 acmag = 1
+ac lin 219 1e9 110e9
+write sp_high_p2.raw v(rfin) v(rfout)
+
+* LOW RANGE
+alter vrange dc = 0
+ac lin 219 1e9 110e9
+write sp_low_p2.raw v(rfin) v(rfout)
+alter vport2 acmag = 0
+alter vport1 acmag = 1
+ac lin 219 1e9 110e9
+write sp_low_p1.raw v(rfin) v(rfout)
+
+* Dump ripple against the output, port 1 driven, low range; point 118 is 60 GHz
+let ripple = abs(v(xdut.xout.dump)/v(rfout))
+let ripple60 = ripple[118]
+echo "dump_ripple = $&ripple60"
+.endc
+.end

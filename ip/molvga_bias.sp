@@ -1,0 +1,84 @@
+.subckt molvga_bias IREF VCC GND IB_IN IB_OUT VCB1 VHI VLO
+
+* MASTER MIRROR
+xq_master master_collector master_base master_emitter GND npn13G2 Nx=1   ; the unit that every mirror output scales
+xr_master_ballast master_emitter GND GND rsil w=1u l=144u               ; 1 kohm, 100 mV at 100 uA
+xr_master_drop IREF master_collector GND rsil w=0.5u l=513u            ; 7 kohm, keeps Vce under 1.5 V at ff_cold
+xm_helper VCC helper_gate master_base GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; wide for a low Vgs, the master's Vce
+xr_helper master_base GND GND rsil w=0.5u l=1466u                      ; 20 kohm, about 45 uA in the helper
+xc_master IREF GND cap_cmim w=36u l=36u                                 ; 2 pF, dominant pole of the helper loop
+
+* Loop probe for bias_loop (Tian), no effect in operation
+vloop_helper IREF helper_gate dc 0 ac 0
+iloop_helper 0 helper_gate dc 0 ac 0
+
+* MIRROR OUTPUTS
+xq_source_reference source_collector master_base source_reference_emitter GND npn13G2 Nx=1   ; 100 uA into the source diode
+xr_source_reference_ballast source_reference_emitter GND GND rsil w=1u l=144u
+xr_source_drop pmos_gate source_collector GND rsil w=0.5u l=440u             ; 6 kohm, keeps Vce under 1.5 V at 2.625 V
+xq_sink_high high_replica master_base sink_high_emitter GND npn13G2 Nx=3 ; 300 uA for the replica, 1/3 ballast
+xr_sink_high_ballast sink_high_emitter GND GND rsil w=1u l=48u              ; 333 ohm, the master's 100 mV
+xq_sink_cascode cascode_replica master_base sink_cascode_emitter GND npn13G2 Nx=3
+xr_sink_cascode_ballast sink_cascode_emitter GND GND rsil w=1u l=48u
+xq_sink_low low_replica master_base sink_low_emitter GND npn13G2 Nx=1   ; 100 uA, VLO needs no precise Vbe
+xr_sink_low_ballast sink_low_emitter GND GND rsil w=1u l=144u
+
+* STAGE CURRENTS
+xm_source_diode pmos_gate pmos_gate VCC VCC sg13_hv_pmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u     ; 12.5 uA a finger, about 0.25 V overdrive
+xm_ib_in IB_IN pmos_gate VCC VCC sg13_hv_pmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1600.68u              ; 10 x the diode, saturated down to 0.5 V across it
+xm_ib_out IB_OUT pmos_gate VCC VCC sg13_hv_pmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1600.68u
+
+* RAIL TAPS
+* tap_high is 0.4944 VCC, not 0.48 VCC, because the 300 uA replica sits about 36 mV below a 0.75 mA device at 27 C.
+xr_tap_top VCC tap_high GND rsil w=0.5u l=741u                          ; 20 kohm in all, 125 uA
+xr_tap_middle tap_high tap_low GND rsil w=0.5u l=156u                   ; 0.106 VCC, with the 100 uA replica gives VHI - VLO = 0.30 V
+xr_tap_bottom tap_low GND GND rsil w=0.5u l=569u
+xc_tap_high tap_high GND cap_cmim w=26u l=26u                           ; 1 pF, filters switching kick from the amplifier inputs
+xc_tap_low tap_low GND cap_cmim w=26u l=26u
+
+* VHI RAIL
+xq_replica_high VCC VHI high_replica GND npn13G2 Nx=1                   ; Vbe replica of a steering device
+xm_tail_high high_tail pmos_gate VCC VCC sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u                      ; 25 uA
+xm_tap_high high_mirror tap_high high_tail high_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u         ; wide for a low Vgs, headroom at ss_cold
+xm_sense_high high_error high_replica high_tail high_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; matches the tap side
+xm_load_high high_mirror high_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                  ; long for output resistance
+xm_mirror_high high_error high_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; matches its load
+xc_compensate_high high_error GND cap_cmim w=36u l=36u                   ; 2 pF, dominant pole
+vloop_high high_error high_gate dc 0 ac 0                                ; loop probe
+iloop_high 0 high_gate dc 0 ac 0
+xm_follow_high GND high_gate VHI VHI sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u                        ; sinks up to 0.6 mA at ff_hot
+xr_pull_high VCC VHI GND rsil w=1u l=230u                                ; 1.6 kohm, 150 uA load and margin at 0.3 V drop
+xc_high VHI GND cap_cmim w=52u l=52u                                     ; 4 pF
+
+* VCB1 RAIL
+* Sized as the VHI rail except the pull-up and the decoupling.
+xq_replica_cascode VCC VCB1 cascode_replica GND npn13G2 Nx=1
+xm_tail_cascode cascode_tail pmos_gate VCC VCC sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xm_tap_cascode cascode_mirror tap_high cascode_tail cascode_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm_sense_cascode cascode_error cascode_replica cascode_tail cascode_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm_load_cascode cascode_mirror cascode_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_mirror_cascode cascode_error cascode_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc_compensate_cascode cascode_error GND cap_cmim w=36u l=36u
+vloop_cascode cascode_error cascode_gate dc 0 ac 0                       ; loop probe
+iloop_cascode 0 cascode_gate dc 0 ac 0
+xm_follow_cascode GND cascode_gate VCB1 VCB1 sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xr_pull_cascode VCC VCB1 GND rsil w=1u l=475u                            ; 3.3 kohm for a 60 uA load
+xc_cascode VCB1 GND cap_cmim w=36u l=36u                                 ; 2 pF, no switching load
+
+* VLO RAIL
+* Sized as the VHI rail except the replica collector, the pull-up and the decoupling.
+xq_replica_low low_collector VLO low_replica GND npn13G2 Nx=1
+xr_replica_low_drop VCC low_collector GND rsil w=0.5u l=220u             ; 3 kohm, its Vce would otherwise reach 0.62 VCC
+xm_tail_low low_tail pmos_gate VCC VCC sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xm_tap_low low_mirror tap_low low_tail low_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm_sense_low low_error low_replica low_tail low_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm_load_low low_mirror low_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_mirror_low low_error low_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc_compensate_low low_error GND cap_cmim w=52u l=52u                      ; 4 pF, the off-base load adds a pole
+vloop_low low_error low_gate dc 0 ac 0                                   ; loop probe
+iloop_low 0 low_gate dc 0 ac 0
+xm_follow_low GND low_gate VLO VLO sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xr_pull_low VCC VLO GND rsil w=0.5u l=733u
+xc_low VLO GND cap_cmim w=52u l=52u                                      ; 4 pF for the peaking capacitor charge
+
+.ends molvga_bias

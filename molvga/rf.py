@@ -1,0 +1,330 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+CENTRE = 60e9
+SWEEP = (1e9, 110e9)
+MATCH_BAND = (56e9, 64e9)
+UNILATERAL_K = 1e9
+RANGES = ("high", "low")
+HEADER_KEYS = {"title", "date", "command", "plotname", "flags", "no. variables", "no. points",
+               "dimensions", "option", "variables", "binary", "values"}
+
+
+class RawError(Exception):
+    """A raw file, or the sweep in it, that cannot give figures."""
+
+
+@dataclass
+class Plot:
+    name: str
+    vectors: dict  # keyed by the name as written
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Every plot in an ngspice raw file, binary or ASCII, real or complex."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise RawError(f"{path}: {error.strerror}") from None
+
+    plots, position = [], 0
+    while position < len(data):
+        plot, position = _read_plot(data, position, path)
+        plots.append(plot)
+    if not plots:
+        raise RawError(f"{path}: empty file")
+    return plots
+
+
+def _read_plot(data, position, path):
+    header, names = {}, []
+    while True:
+        line, position = _next_line(data, position, path, "the header")
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key not in HEADER_KEYS:
+            found = repr(line[:40]) if line.isprintable() else "binary data (does No. Points match the data?)"
+            raise RawError(f"{path}: {found} where a header line should be")
+        if key in ("binary", "values"):
+            break
+        if key == "variables":
+            names, position = _read_names(data, position, _count(header, "no. variables", path), path)
+        else:
+            header[key] = value.strip()
+
+    flags = set(header.get("flags", "").lower().split())
+    if "plotname" not in header or not names or not flags <= {"real", "complex", "padded"}:
+        raise RawError(f"{path}: header lacks a plot name or variables, or has flags {sorted(flags)}")
+    points = _count(header, "no. points", path)
+    width = 2 if "complex" in flags else 1
+    if key == "binary":
+        values, position = _binary_values(data, position, points, len(names) * width, path)
+    else:
+        values, position = _ascii_values(data, position, points, len(names), width, path)
+    if width == 2:
+        values = values[:, 0::2] + 1j * values[:, 1::2]
+    return Plot(header["plotname"], dict(zip(names, values.T))), position
+
+
+def _next_line(data, position, path, part):
+    if position >= len(data):
+        raise RawError(f"{path}: file ends inside {part}")
+    end = data.find(b"\n", position)
+    end = len(data) if end < 0 else end
+    return data[position:end].decode("latin-1"), end + 1
+
+
+def _count(header, key, path):
+    try:
+        count = int(header[key])
+    except (KeyError, ValueError):
+        raise RawError(f"{path}: no usable '{key}' line before the data") from None
+    if count < 0:
+        raise RawError(f"{path}: negative {key}")
+    return count
+
+
+def _read_names(data, position, count, path):
+    names = []
+    for index in range(count):
+        line, position = _next_line(data, position, path, "the variables")
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(index):
+            raise RawError(f"{path}: variable {index} is malformed: {line[:40]!r}")
+        names.append(fields[1])
+    return names, position
+
+
+def _binary_values(data, position, points, columns, path):
+    size = points * columns * 8
+    if position + size > len(data):
+        raise RawError(f"{path}: {len(data) - position} bytes of data where the header promises {size}")
+    values = np.frombuffer(data, "<f8", points * columns, position).reshape(points, columns)
+    return values, position + size
+
+
+def _ascii_values(data, position, points, variables, width, path):
+    values = np.empty((points, variables * width))
+    for point in range(points):
+        line = ""
+        while not line.strip():
+            line, position = _next_line(data, position, path, "the values")
+        fields = line.split()
+        for _ in range(variables - 1):
+            line, position = _next_line(data, position, path, "the values")
+            fields.append(line.strip())
+        parts = [part for field in fields[1:] for part in field.split(",")]
+        try:
+            if fields[0] != str(point) or len(parts) != variables * width:
+                raise ValueError
+            values[point] = [float(part) for part in parts]
+        except ValueError:
+            raise RawError(f"{path}: ASCII values of point {point} are malformed") from None
+
+    # blank lines up to the next plot
+    while position < len(data):
+        line, after = _next_line(data, position, path, "the values")
+        if line.strip():
+            break
+        position = after
+    return values, position
+
+
+def _bare(name):
+    name = name.lower()
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
+def vector(plot, name):
+    """The plot's vector called name, matched without case, with or without v(...)."""
+    found = [values for written, values in plot.vectors.items() if _bare(written) == _bare(name)]
+    if len(found) != 1:
+        raise RawError(f"plot '{plot.name}' has {len(found)} vectors named {name}")
+    return found[0]
+
+
+# S-PARAMETERS
+
+def port_run(path):
+    """Frequency and the two port voltages of one AC run, from its raw file."""
+    wanted = ("frequency", "rfin", "rfout")
+    plots = [plot for plot in read_raw(path) if _holds(plot, wanted)]
+    if len(plots) != 1:
+        raise RawError(f"{path}: {len(plots)} plots hold frequency, v(rfin) and v(rfout), not one")
+    frequency, port1, port2 = (vector(plots[0], name) for name in wanted)
+
+    frequency = frequency.real
+    if len(frequency) == 0:
+        raise RawError(f"{path}: empty sweep")
+    if not all(np.isfinite(values).all() for values in (frequency, port1, port2)):
+        raise RawError(f"{path}: NaN or infinite values")
+    if np.any(np.diff(frequency) <= 0):
+        raise RawError(f"{path}: frequency does not rise")
+    return frequency, port1.astype(complex), port2.astype(complex)
+
+
+def _holds(plot, names):
+    written = [_bare(name) for name in plot.vectors]
+    return all(written.count(_bare(name)) == 1 for name in names)
+
+
+def power_waves(voltage, current, z0):
+    """Incident and reflected waves (a, b) at a port, current flowing into the two-port."""
+    return (voltage + z0 * current) / (2 * np.sqrt(z0)), (voltage - z0 * current) / (2 * np.sqrt(z0))
+
+
+def s_parameters(port1_run, port2_run, amplitude=1.0, z0=50.0):
+    """Frequency and S[point, i, j] from the run with port 1 driven and the run with port 2 driven.
+
+    Every port is a source behind z0 ohm, and the undriven source is shorted.
+    """
+    frequency = port1_run[0]
+    if len(port2_run[0]) != len(frequency) or not np.allclose(port2_run[0], frequency, rtol=1e-12, atol=0):
+        raise RawError("the two runs of a range sweep different frequencies")
+
+    s = np.empty((len(frequency), 2, 2), complex)
+    for driven, (_, *voltages) in enumerate((port1_run, port2_run)):
+        waves = [power_waves(voltage, (amplitude * (port == driven) - voltage) / z0, z0) for port, voltage in enumerate(voltages)]
+        for port, (_, reflected) in enumerate(waves):
+            s[:, port, driven] = reflected / waves[driven][0]
+    return frequency, s
+
+
+def delta(s):
+    return s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+
+
+def rollett_k(s):
+    """Rollett's K at every point.
+
+    Where S12*S21 is exactly zero the two-port is unilateral and K is infinite. K is then
+    given as plus or minus UNILATERAL_K (1e9), with the sign of its numerator, so that it
+    prints as a finite number and still fails K > 1 when the numerator is negative.
+    """
+    loop = np.abs(s[:, 0, 1] * s[:, 1, 0])
+    numerator = 1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + np.abs(delta(s)) ** 2
+    return np.where(loop > 0, numerator / (2 * np.where(loop > 0, loop, 1)), np.copysign(UNILATERAL_K, numerator))
+
+
+# FIGURES
+
+def _check_covers(frequency, low, high):
+    margin = 1e-9 * high
+    if frequency[0] > low + margin or frequency[-1] < high - margin:
+        raise RawError(f"the sweep runs from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz "
+                       f"and does not cover {low / 1e9:g} to {high / 1e9:g} GHz")
+
+
+def at(frequency, values, point):
+    """Complex values at one frequency, interpolated linearly between the two sweep points around it."""
+    _check_covers(frequency, point, point)
+    return np.interp(point, frequency, values.real) + 1j * np.interp(point, frequency, values.imag)
+
+
+def window(frequency, values, low, high):
+    """Real values at the sweep points from low to high, and interpolated at low and high themselves."""
+    _check_covers(frequency, low, high)
+    margin = 1e-9 * high
+    inside = (frequency >= low - margin) & (frequency <= high + margin)
+    return np.concatenate([values[inside], np.interp([low, high], frequency, values)])
+
+
+def db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def phase_deg(values):
+    return np.degrees(np.angle(values))
+
+
+def step_db(high_db, low_db):
+    return high_db - low_db
+
+
+def phase_change_deg(high_deg, low_deg):
+    return abs((high_deg - low_deg + 180) % 360 - 180)
+
+
+def band(frequency, gain_db, drop=3.0):
+    """Lower and upper edge of the contiguous range around the gain peak within drop dB of it."""
+    peak = int(np.argmax(gain_db))
+    floor = gain_db[peak] - drop
+    low, high = peak, peak
+    while low > 0 and gain_db[low - 1] >= floor:
+        low -= 1
+    while high < len(gain_db) - 1 and gain_db[high + 1] >= floor:
+        high += 1
+    return _crossing(frequency, gain_db, low, low - 1, floor), _crossing(frequency, gain_db, high, high + 1, floor)
+
+
+def _crossing(frequency, gain_db, inside, outside, floor):
+    if outside < 0 or outside >= len(gain_db):
+        return frequency[inside]
+    share = (gain_db[inside] - floor) / (gain_db[inside] - gain_db[outside])
+    return frequency[inside] + share * (frequency[outside] - frequency[inside])
+
+
+def figures(folder, amplitude=1.0, z0=50.0):
+    """The amplifier's figures from the four sparam runs in folder, in printing order."""
+    folder = Path(folder)
+    ranges = {}
+    for name in RANGES:
+        runs = [port_run(folder / f"sp_{name}_p{port}.raw") for port in (1, 2)]
+        ranges[name] = s_parameters(*runs, amplitude=amplitude, z0=z0)
+
+    gain, phase, found = {}, {}, {}
+    for name, (frequency, s) in ranges.items():
+        s21 = at(frequency, s[:, 1, 0], CENTRE)
+        gain[name], phase[name] = db(s21), phase_deg(s21)
+
+    frequency, s = ranges["high"]
+    low_edge, high_edge = band(frequency, db(s[:, 1, 0]))
+    found["gain_high_db"] = gain["high"]
+    found["band_low_ghz"] = low_edge / 1e9
+    found["band_high_ghz"] = high_edge / 1e9
+    found["step_db"] = step_db(gain["high"], gain["low"])
+    found["phase_change_deg"] = phase_change_deg(phase["high"], phase["low"])
+
+    for name, (frequency, s) in ranges.items():
+        found[f"k_min_{name}"] = window(frequency, rollett_k(s), *SWEEP).min()
+        found[f"delta_max_{name}"] = window(frequency, np.abs(delta(s)), *SWEEP).max()
+
+    found["s11_max_db"] = max(window(frequency, db(s[:, 0, 0]), *MATCH_BAND).max() for frequency, s in ranges.values())
+    return {name: float(value) for name, value in found.items()}
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m molvga.rf", description="Figures of the sparam runs.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--amplitude", type=float, default=1.0, help="AC amplitude of the driven source, V")
+    parser.add_argument("--z0", type=float, default=50.0, help="port resistance, ohm")
+    options = parser.parse_args(argv)
+    if not options.dir:
+        print("error: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+
+    try:
+        found = figures(options.dir, options.amplitude, options.z0)
+    except RawError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if not all(np.isfinite(list(found.values()))):
+        print(f"error: not finite: {', '.join(name for name, value in found.items() if not np.isfinite(value))}", file=sys.stderr)
+        return 1
+
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
