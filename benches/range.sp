@@ -20,6 +20,7 @@ xdut range vddd_dut vcc_dut 0 rsel rselb molvga_range
 * BASE SWITCHES
 vhi vhi_rail 0 2.07
 vlo vlo_rail 0 1.77
+
 xm_sel_hi1 base_sel_hi1 rsel vhi_rail vhi_rail sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 c_sel_hi1 base_sel_hi1 0 600f
 xm_sel_hi2 base_sel_hi2 rsel vhi_rail vhi_rail sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
@@ -44,6 +45,7 @@ xm_sel_lo5 base_sel_lo5 rsel vlo_rail vlo_rail sg13_hv_pmos w=30u l=0.45u ng=3 a
 c_sel_lo5 base_sel_lo5 0 600f
 xm_sel_lo6 base_sel_lo6 rsel vlo_rail vlo_rail sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 c_sel_lo6 base_sel_lo6 0 600f
+
 xm_selb_hi1 base_selb_hi1 rselb vhi_rail vhi_rail sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 c_selb_hi1 base_selb_hi1 0 600f
 xm_selb_hi2 base_selb_hi2 rselb vhi_rail vhi_rail sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
