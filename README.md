@@ -25,7 +25,33 @@ current, and with it the input match, is the same in both ranges.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), from the `signoff run
+signoff/molvga.toml` run of this revision. Typical is tt, 2.5 V, 27 C; the worst is over the
+five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the mismatch rows, over 20
+fixed-seed samples at tt.
+
+| Figure | Limit | Typical | Worst | Bench |
+|---|---|---|---|---|
+| Gain at 60 GHz, high range | at least 14 dB | 24.3 dB | 18.6 dB (ss_hot) | sparam |
+| -3 dB band, high range | covers 56 to 64 GHz | 40.6 to 80.0 GHz | 45.5 GHz lower edge (ff_cold), 76.4 GHz upper edge (ss_hot) | sparam |
+| Range step at 60 GHz | 12.0 ± 0.6 dB | 11.98 dB | 11.82 dB (ss_hot); 11.91 to 12.13 dB over mismatch | sparam |
+| Phase change between ranges | at most 10 deg | 5.1 deg | 6.1 deg (ss_hot); 5.3 deg over mismatch | sparam |
+| K, 1 to 110 GHz, high and low range | above 1 | 32, 102 | 11.1, 45.5 (ff_cold) | sparam |
+| abs(delta), 1 to 110 GHz, high and low range | below 1 | 0.90, 0.88 | 0.92, 0.89 (ff_cold) | sparam |
+| Supply power | at most 110 mW | 93.0 mW | | function |
+| Highest DC Vce of any HBT | at most 1.5 V | 1.30 V | 1.38 V (ff_cold) | function |
+| Transient gain from power-up, high range | at least 14 dB | 24.1 dB | | function |
+| Transient range step | 12.0 ± 0.6 dB | 11.95 dB | 11.79 dB (ss_hot) | function |
+| Phase margin of the bias loops | at least 45 deg | 63.8 deg | 57.2 deg (ff_cold) | bias_loop |
+| Output 1 dB compression, from the model | at least 4 dBm | not built | | model |
+| Model against transistors | at most 0.5 dB | not built | | model |
+| S11, 56 to 64 GHz (stretch) | below -10 dB | -10.8 dB | -8.1 dB (ff_cold), missed | sparam |
+| Noise figure at 60 GHz (stretch) | below 8 dB | 4.5 dB | 5.5 dB (ss_hot) | noise |
+
+Rows of our own hold the step and phase with the collector-tree branches skewed by 2 pH
+(11.85 dB and 7.1 deg at worst, bench branch) and the low range with VDDD absent (gain within
+0.01 dB of the low range, every steering base within 4 mV of its rail, bench function). What is
+not met or not built yet is listed in `signoff/pending`.
 
 ## Ports
 
@@ -65,7 +91,7 @@ the build machines and is not part of the repository. Only a last line of `SIGNO
 | `make` | runs every bench once at the typical corner and prints the results table |
 | `make test` | the pytest cases of the post-processing code |
 | `make check` | `make test`, then `signoff run` on each configuration in `signoff/`; this is the CI test command |
-| `make mismatch` | 300 mismatch samples of the sparam bench at tt, recorded in `doc/runs/` |
+| `make mismatch` | 300 mismatch samples of the sparam bench at tt, recorded in `doc/runs/` (not run yet) |
 
 `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf,
 matplotlib, pytest) and runs `make check`.
@@ -80,3 +106,12 @@ The benches are plain ngspice decks in `benches/`:
 | bias_loop | Tian's loop gain of the beta-helper mirrors and the rail loops |
 | branch | step and phase with the collector-tree branches skewed |
 | bias, range | the bias and range cells alone, for crossing runs |
+
+## Model
+
+The Python model is not built yet. It will cascade the two-ports of the input match, the input
+stage, the interstage, the output stage in each range and the output match, each simulated as a
+block at the same corner with the whole circuit's supply network. Output compression will not be
+fitted to the output stage alone: the compression of both stages is fitted at each corner, each
+with its real source and load, and the two are cascaded to find the input power at which the
+total gain has dropped by 1 dB.
