@@ -92,9 +92,9 @@ Second set of cases
      - Test or run that covers it
    * - 1
      - A centre-fed collector bus adds inductance between neighbouring pairs, so the fixed pairs
-       take more than 2/8 of the signal. We ran it as unequal branches (5, 15, 25 and 35 pH from
-       the centre out) in the schematic and the phase change rose to 11.7 deg at tt against
-       5.1 deg with equal branches. The case holds.
+       take more than 2/8 of the signal. We ran the branch bench at tt on the schematic with the
+       branches set to 5, 15, 25 and 35 pH from the centre out, as a stand-in for the bus. The
+       phase change rose to 11.7 deg, against 5.1 deg with equal branches, so the case holds.
      - serious
      - The CE collector feeds the pairs through a symmetric tree. The schematic carries an
        estimated 10 pH in every branch.
