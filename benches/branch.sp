@@ -5,17 +5,8 @@ vport1 source1 0 dc 0 ac 1
 rport1 source1 rfin 50
 rport2 rfout 0 50
 
-vsupply vcc_pad 0 {vdd}
-lbond_vcc vcc_pad vcc_wire 0.5n
-rbond_vcc vcc_wire vcc 0.2
-vlogic vddd_pad 0 {vddd}
-lbond_vddd vddd_pad vddd_wire 0.5n
-rbond_vddd vddd_wire vddd 0.2
-iref vcc_pad iref 100u
-vrange range_source 0 {vddd}
-rrange range_source range 200
-
-xdut rfin rfout vcc vddd 0 iref range molvga
+* SUPPLIES, RANGE DRIVE AND THE AMPLIFIER
+.include benches/supplies.inc
 
 .control
 * BRANCH SKEW

@@ -6,18 +6,8 @@ vport1 source1 0 dc 0 ac 1
 rport1 source1 rfin 50
 rload rfout 0 50 noisy=0
 
-* SUPPLIES THROUGH BOND WIRES
-vsupply vcc_pad 0 {vdd}
-lbond_vcc vcc_pad vcc_wire 0.5n
-rbond_vcc vcc_wire vcc 0.2
-vlogic vddd_pad 0 {vddd}
-lbond_vddd vddd_pad vddd_wire 0.5n
-rbond_vddd vddd_wire vddd 0.2
-iref vcc_pad iref 100u
-vrange range_source 0 {vddd}
-rrange range_source range 200
-
-xdut rfin rfout vcc vddd 0 iref range molvga
+* SUPPLIES, RANGE DRIVE AND THE AMPLIFIER
+.include benches/supplies.inc
 
 * NOISE REFERENCES
 * A plain 50 ohm against a noiseless one gives kT·50 at the node, which sets kT at the run's temperature.

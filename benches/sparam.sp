@@ -7,20 +7,8 @@ rport1 source1 rfin 50
 vport2 source2 0 dc 0 ac 0
 rport2 source2 rfout 50
 
-* SUPPLIES THROUGH BOND WIRES
-vsupply vcc_pad 0 {vdd}
-lbond_vcc vcc_pad vcc_wire 0.5n
-rbond_vcc vcc_wire vcc 0.2
-vlogic vddd_pad 0 {vddd}
-lbond_vddd vddd_pad vddd_wire 0.5n
-rbond_vddd vddd_wire vddd 0.2
-iref vcc_pad iref 100u
-
-* RANGE DRIVE
-vrange range_source 0 {vddd}
-rrange range_source range 200
-
-xdut rfin rfout vcc vddd 0 iref range molvga
+* SUPPLIES, RANGE DRIVE AND THE AMPLIFIER
+.include benches/supplies.inc
 
 .control
 set filetype=binary

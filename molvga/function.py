@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from molvga.rf import RawError, _bare, read_raw, vector
+from molvga.rf import RawError, bare_name, read_raw, vector
 
 TONE = 60e9
 RAW = "function.raw"
@@ -25,7 +25,7 @@ def load(path):
     plot = plots[0]
     for name in REQUIRED:
         vector(plot, name)
-    waves = {_bare(name): np.real(values) for name, values in plot.vectors.items()}
+    waves = {bare_name(name): np.real(values) for name, values in plot.vectors.items()}
     time = waves["time"]
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise RawError(f"{path}: time does not rise")

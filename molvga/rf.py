@@ -137,14 +137,14 @@ def _ascii_values(data, position, points, variables, width, path):
     return values, position
 
 
-def _bare(name):
+def bare_name(name):
     name = name.lower()
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
 def vector(plot, name):
     """The plot's vector called name, matched without case, with or without v(...)."""
-    found = [values for written, values in plot.vectors.items() if _bare(written) == _bare(name)]
+    found = [values for written, values in plot.vectors.items() if bare_name(written) == bare_name(name)]
     if len(found) != 1:
         raise RawError(f"plot '{plot.name}' has {len(found)} vectors named {name}")
     return found[0]
@@ -171,8 +171,8 @@ def port_run(path):
 
 
 def _holds(plot, names):
-    written = [_bare(name) for name in plot.vectors]
-    return all(written.count(_bare(name)) == 1 for name in names)
+    written = [bare_name(name) for name in plot.vectors]
+    return all(written.count(bare_name(name)) == 1 for name in names)
 
 
 def power_waves(voltage, current, z0):

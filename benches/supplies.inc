@@ -1,0 +1,14 @@
+* SUPPLIES THROUGH BOND WIRES
+vsupply vcc_pad 0 {vdd}
+lbond_vcc vcc_pad vcc_wire 0.5n
+rbond_vcc vcc_wire vcc 0.2
+vlogic vddd_pad 0 {vddd}
+lbond_vddd vddd_pad vddd_wire 0.5n
+rbond_vddd vddd_wire vddd 0.2
+iref vcc_pad iref 100u
+
+* RANGE DRIVE
+vrange range_source 0 {vddd}
+rrange range_source range 200
+
+xdut rfin rfout vcc vddd 0 iref range molvga
