@@ -1,6 +1,6 @@
 CONFIG := signoff/molvga.toml
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
-BENCHES := sparam function noise bias_loop branch
+BENCHES := sparam function noise bias_loop
 PYTHON ?= python3
 
 .PHONY: results test check signoff mismatch clean

@@ -9,10 +9,11 @@ rport2 rfout 0 50
 
 .control
 * LOOPS
-* One entry a loop in each list: the instance, the probe name (vloop_NAME in series, iloop_NAME into the node) and the injected node.
-set cells = ( xdut.xbias xdut.xbias xdut.xbias xdut.xbias xdut.xin xdut.xout )
+* One entry a loop in each list: the instance holding the probe, the probe name (vloop_NAME in series,
+* iloop_NAME into the node) and the injected node. The output stage's probe sits in the bias cell.
+set cells = ( xdut.xbias xdut.xbias xdut.xbias xdut.xbias xdut.xin xdut.xbias )
 set loops = ( helper high cascode low in out )
-set nodes = ( helper_gate high_gate cascode_gate low_gate gate gate )
+set nodes = ( xdut.xbias.helper_gate xdut.xbias.high_gate xdut.xbias.cascode_gate xdut.xbias.low_gate xdut.xin.gate xdut.ib_out_sense )
 
 let pm_deg = 1000
 let k = 0
@@ -25,7 +26,7 @@ foreach loop $loops
   alter @v.{$cell}.vloop_{$loop}[acmag] = 1
   alter @i.{$cell}.iloop_{$loop}[acmag] = 0
   ac dec 40 1k 100g
-  let injected = v({$cell}.{$node})
+  let injected = v({$node})
   set voltage_plot = $curplot
 
 * current injection

@@ -1,4 +1,4 @@
-.subckt molvga_bias IREF VCC GND IB_IN IB_OUT VCB1 VHI VLO
+.subckt molvga_bias IREF VCC GND IB_IN IB_OUT IB_OUT_SENSE VCB1 VHI VLO
 
 * MASTER MIRROR
 xq_master master_collector master_base master_emitter GND npn13G2 Nx=1   ; the unit that every mirror output scales
@@ -11,6 +11,11 @@ xc_master IREF GND cap_cmim w=36u l=36u                                 ; 2 pF, 
 * Loop probe for bias_loop (Tian), no effect in operation
 vloop_helper IREF helper_gate dc 0 ac 0
 iloop_helper 0 helper_gate dc 0 ac 0
+
+* OUTPUT MIRROR LOOP PROBE
+* The output stage is drawn, so its helper gate comes out as IB_SENSE and the loop is broken here.
+vloop_out IB_OUT IB_OUT_SENSE dc 0 ac 0
+iloop_out 0 IB_OUT_SENSE dc 0 ac 0
 
 * MIRROR OUTPUTS
 xq_source_reference source_collector master_base source_reference_emitter GND npn13G2 Nx=1   ; 100 uA into the source diode
@@ -25,8 +30,8 @@ xr_sink_low_ballast sink_low_emitter GND GND rsil w=1u l=144u
 
 * STAGE CURRENTS
 xm_source_diode pmos_gate pmos_gate VCC VCC sg13_hv_pmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u     ; 12.5 uA a finger, about 0.25 V overdrive
-xm_ib_in IB_IN pmos_gate VCC VCC sg13_hv_pmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1600.68u              ; 10 x the diode, saturated down to 0.5 V across it
-xm_ib_out IB_OUT pmos_gate VCC VCC sg13_hv_pmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1600.68u
+xm_ib_in IB_IN pmos_gate VCC VCC sg13_hv_pmos w=1600u l=1u ng=160 as=544p ad=544p ps=3201.4u pd=3201.4u           ; 20 x the diode, two reference draws at 1 mA
+xm_ib_out IB_OUT pmos_gate VCC VCC sg13_hv_pmos w=1600u l=1u ng=160 as=544p ad=544p ps=3201.4u pd=3201.4u
 
 * RAIL TAPS
 * tap_high is 0.4944 VCC, not 0.48 VCC, because the 300 uA replica sits about 36 mV below a 0.75 mA device at 27 C.

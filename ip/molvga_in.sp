@@ -15,12 +15,13 @@ cwire_out OUT GND 10f                                   ; estimated wire load
 * LOCAL MIRROR
 vloop_in IB gate dc 0 ac 0                              ; loop probe, zero in operation
 iloop_in 0 gate dc 0 ac 0                               ; loop probe, zero in operation
-xrcoll IB refc GND rsil w=1u l=93.4u                    ; 650 ohm drop holds the reference near the CE Vce
-xqref refc refb GND GND npn13G2 Nx=1                    ; one Nx at the CE density, 9:1
-xmhelp VCC gate vbb GND sg13_hv_nmos w=40u l=0.45u ng=4 as=13.6p ad=13.6p ps=82u pd=82u   ; wide, so its Vgs stays low and IB keeps headroom
+xrcoll IB refc GND rsil w=2u l=93.4u                    ; 325 ohm drop holds the reference near the CE Vce
+xqref1 refc refb GND GND npn13G2 Nx=1                   ; two separate draws at the CE density, 4.5:1
+xqref2 refc refb GND GND npn13G2 Nx=1
+xmhelp VCC gate vbb GND sg13_hv_nmos w=80u l=0.45u ng=8 as=27.2p ad=27.2p ps=164u pd=164u  ; wide, so its Vgs stays low and IB keeps headroom
 xrbleed vbb GND GND rsil w=0.5u l=400u                  ; keeps the helper at about 170 uA
-xrbref vbb refb GND rsil w=0.5u l=196u                  ; 2.7 kohm, 9 times the CE ballast
+xrbref vbb refb GND rsil w=0.5u l=1410u                 ; 19.4 kohm, 4.5 times the CE ballast
 xcbref vbb refb cap_cmim w=8.1u l=8.1u                  ; 100 fF across the ballast, lifts the reference base pole
-xrbce vbb IN GND rsil w=1u l=42.4u                      ; 300 ohm ballast, small shunt on the RF base
+xrbce vbb IN GND rsil w=0.5u l=313u                     ; 4.3 kohm, 65 mV of base current degenerates the mirror
 xccomp IB GND cap_cmim w=56u l=56u                      ; 4.7 pF, helper loop dominant pole
 .ends molvga_in

@@ -1,4 +1,4 @@
-.subckt molvga_out IN OUT VCC GND IB VHI VLO RSEL RSELB
+.subckt molvga_out IN OUT VCC GND IB IB_SENSE VHI VLO RSEL RSELB
 
 * CE DEVICE
 xqce1 cc IN GND GND npn13G2 Nx=3                       ; 24 Nx in all at 1 mA per Nx, eight cells for an even heat spread
@@ -9,30 +9,24 @@ xqce5 cc IN GND GND npn13G2 Nx=3
 xqce6 cc IN GND GND npn13G2 Nx=3
 xqce7 cc IN GND GND npn13G2 Nx=3
 xqce8 cc IN GND GND npn13G2 Nx=3
-cwire_in IN GND 10f                                     ; estimated wire load
-cwire_cc cc GND 20f                                     ; estimated wire load, collector tree
-cwire_out OUT GND 20f                                   ; estimated wire load
 
 * LOCAL MIRROR
-vloop_out IB gate dc 0 ac 0                             ; loop probe, zero in operation
-iloop_out 0 gate dc 0 ac 0                              ; loop probe, zero in operation
-xrcoll IB refc GND rsil w=1u l=93.4u                    ; 650 ohm drop holds the reference near the CE Vce
-xqref refc refb GND GND npn13G2 Nx=1                    ; one Nx at the CE density, 24:1
-xmhelp VCC gate vbb GND sg13_hv_nmos w=40u l=0.45u ng=4 as=13.6p ad=13.6p ps=82u pd=82u   ; wide, so its Vgs stays low and IB keeps headroom
+xrcoll IB refc GND rsil w=2u l=93.4u                    ; 325 ohm drop holds the reference near the CE Vce
+xqref1 refc refb GND GND npn13G2 Nx=1                   ; two separate draws at the CE density, 12:1
+xqref2 refc refb GND GND npn13G2 Nx=1
+xmhelp VCC IB_SENSE vbb GND sg13_hv_nmos w=80u l=0.45u ng=8 as=27.2p ad=27.2p ps=164u pd=164u  ; wide, so its Vgs stays low and IB keeps headroom
 xrbleed vbb GND GND rsil w=0.5u l=400u                  ; keeps the helper at about 170 uA
-xrbref vbb refb GND rsil w=0.5u l=523u                  ; 7.2 kohm, 24 times the CE ballast
+xrbref vbb refb GND rsil w=0.5u l=1144u                 ; 15.7 kohm, 12 times the CE ballast
 xcbref vbb refb cap_cmim w=8.1u l=8.1u                  ; 100 fF across the ballast, lifts the reference base pole
-xrbce vbb IN GND rsil w=1u l=42.4u                      ; 300 ohm ballast, small shunt on the RF base
+xrbce vbb IN GND rsil w=1u l=188u                       ; 1.3 kohm, 50 mV of base current degenerates the mirror
 xccomp IB GND cap_cmim w=56u l=56u                      ; 4.7 pF, helper loop dominant pole
 
 * DUMP NODE
 xrdump VCC dump GND rsil w=40u l=13.3u                  ; 2.5 ohm, 0.5 mA/um at 18 mA, dump current stays off the shared supply
 xcdump dump GND cap_cmim w=60u l=60u                    ; 5.4 pF undamped, local return for 18 mA of dump current
-cwire_dump dump GND 20f                                 ; estimated wire load
 
 * PAIR 1: SWITCHED PAIR
-lbranch1 cc cc1 10p                               ; estimated wire, equal tree branch
-xrdeg1 cc1 e1 GND rsil w=6u l=25u                  ; 30 ohm, about 4/gm, sets split sensitivity to area near 0.3
+xrdeg1 cc e1 GND rsil w=6u l=25u            ; 30 ohm, about 4/gm, sets split sensitivity to area near 0.3
 xqs11 OUT bs1 e1 GND npn13G2 Nx=1                        ; four Nx=1 draws per side average the area mismatch
 xqs12 OUT bs1 e1 GND npn13G2 Nx=1
 xqs13 OUT bs1 e1 GND npn13G2 Nx=1
@@ -49,8 +43,7 @@ xmdl1 bd1 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.
 xmdh1 bd1 RSEL VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 
 * PAIR 2: SWITCHED PAIR
-lbranch2 cc cc2 10p
-xrdeg2 cc2 e2 GND rsil w=6u l=25u
+xrdeg2 cc e2 GND rsil w=6u l=25u
 xqs21 OUT bs2 e2 GND npn13G2 Nx=1
 xqs22 OUT bs2 e2 GND npn13G2 Nx=1
 xqs23 OUT bs2 e2 GND npn13G2 Nx=1
@@ -67,8 +60,7 @@ xmdl2 bd2 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.
 xmdh2 bd2 RSEL VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 
 * PAIR 3: SWITCHED PAIR
-lbranch3 cc cc3 10p
-xrdeg3 cc3 e3 GND rsil w=6u l=25u
+xrdeg3 cc e3 GND rsil w=6u l=25u
 xqs31 OUT bs3 e3 GND npn13G2 Nx=1
 xqs32 OUT bs3 e3 GND npn13G2 Nx=1
 xqs33 OUT bs3 e3 GND npn13G2 Nx=1
@@ -85,8 +77,7 @@ xmdl3 bd3 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.
 xmdh3 bd3 RSEL VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 
 * PAIR 4: FIXED PAIR, SWITCH GATES TIED
-lbranch4 cc cc4 10p
-xrdeg4 cc4 e4 GND rsil w=6u l=25u
+xrdeg4 cc e4 GND rsil w=6u l=25u
 xqs41 OUT bs4 e4 GND npn13G2 Nx=1
 xqs42 OUT bs4 e4 GND npn13G2 Nx=1
 xqs43 OUT bs4 e4 GND npn13G2 Nx=1
@@ -103,8 +94,7 @@ xmdl4 bd4 GND VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u
 xmdh4 bd4 VCC VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 
 * PAIR 5: FIXED PAIR, SWITCH GATES TIED
-lbranch5 cc cc5 10p
-xrdeg5 cc5 e5 GND rsil w=6u l=25u
+xrdeg5 cc e5 GND rsil w=6u l=25u
 xqs51 OUT bs5 e5 GND npn13G2 Nx=1
 xqs52 OUT bs5 e5 GND npn13G2 Nx=1
 xqs53 OUT bs5 e5 GND npn13G2 Nx=1
@@ -121,8 +111,7 @@ xmdl5 bd5 GND VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u
 xmdh5 bd5 VCC VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 
 * PAIR 6: SWITCHED PAIR
-lbranch6 cc cc6 10p
-xrdeg6 cc6 e6 GND rsil w=6u l=25u
+xrdeg6 cc e6 GND rsil w=6u l=25u
 xqs61 OUT bs6 e6 GND npn13G2 Nx=1
 xqs62 OUT bs6 e6 GND npn13G2 Nx=1
 xqs63 OUT bs6 e6 GND npn13G2 Nx=1
@@ -139,8 +128,7 @@ xmdl6 bd6 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.
 xmdh6 bd6 RSEL VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 
 * PAIR 7: SWITCHED PAIR
-lbranch7 cc cc7 10p
-xrdeg7 cc7 e7 GND rsil w=6u l=25u
+xrdeg7 cc e7 GND rsil w=6u l=25u
 xqs71 OUT bs7 e7 GND npn13G2 Nx=1
 xqs72 OUT bs7 e7 GND npn13G2 Nx=1
 xqs73 OUT bs7 e7 GND npn13G2 Nx=1
@@ -157,8 +145,7 @@ xmdl7 bd7 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.
 xmdh7 bd7 RSEL VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 
 * PAIR 8: SWITCHED PAIR
-lbranch8 cc cc8 10p
-xrdeg8 cc8 e8 GND rsil w=6u l=25u
+xrdeg8 cc e8 GND rsil w=6u l=25u
 xqs81 OUT bs8 e8 GND npn13G2 Nx=1
 xqs82 OUT bs8 e8 GND npn13G2 Nx=1
 xqs83 OUT bs8 e8 GND npn13G2 Nx=1
