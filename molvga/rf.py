@@ -271,13 +271,33 @@ def _crossing(frequency, gain_db, inside, outside, floor):
     return frequency[inside] + share * (frequency[outside] - frequency[inside])
 
 
+def check_distinct(runs):
+    """Refuse any two runs with the same sweep and port voltages.
+
+    When an analysis fails, ngspice's write saves the plot before it again, so a stale file is an
+    exact copy of another run and would pass for a plausible sweep.
+    """
+    names = list(runs)
+    for first, name in enumerate(names):
+        for other in names[first + 1:]:
+            if all(np.array_equal(mine, theirs) for mine, theirs in zip(runs[name], runs[other])):
+                raise RawError(f"{name} and {other} hold the same sweep and voltages; an analysis that failed "
+                               "leaves the plot before it, which write saves again")
+
+
 def figures(folder, amplitude=1.0, z0=50.0):
     """The amplifier's figures from the four sparam runs in folder, in printing order."""
     folder = Path(folder)
+    runs = {}
+    for name in RANGES:
+        for port in (1, 2):
+            path = folder / f"sp_{name}_p{port}.raw"
+            runs[path.name] = port_run(path)
+    check_distinct(runs)
+
     ranges = {}
     for name in RANGES:
-        runs = [port_run(folder / f"sp_{name}_p{port}.raw") for port in (1, 2)]
-        ranges[name] = s_parameters(*runs, amplitude=amplitude, z0=z0)
+        ranges[name] = s_parameters(runs[f"sp_{name}_p1.raw"], runs[f"sp_{name}_p2.raw"], amplitude=amplitude, z0=z0)
 
     gain, phase, found = {}, {}, {}
     for name, (frequency, s) in ranges.items():

@@ -56,8 +56,11 @@ def two_port(s11, s12, s21, s22, points):
 
 
 def plain(points, s21=2.0):
-    """A matched, stable range that leaves every figure but the one under test alone."""
-    return two_port(0.01, 0.01, s21, 0.01, points)
+    """A matched, stable range that leaves every figure but the one under test alone.
+
+    S12 follows S21, so that two ranges of different gain differ in their port 2 runs as well.
+    """
+    return two_port(0.01, np.asarray(s21) / 200, s21, 0.01, points)
 
 
 def run_script(*arguments, environment=None):
@@ -228,8 +231,8 @@ def ramp(worst, best, worst_at_start, points=110):
 def test_least_k_and_greatest_delta(tmp_path, worst_at_start):
     # S11 = S22 = 0.1j and S12*S21 = p, so |delta| = p + 0.01 and K = (0.98 + (p + 0.01)**2) / (2 p)
     frequency = np.linspace(1e9, 110e9, 110)
-    for name, worst, start in (("high", 0.5, worst_at_start), ("low", 0.4, not worst_at_start)):
-        write_range(tmp_path, name, frequency, two_port(0.1j, 0.1, 10 * ramp(worst, 0.1, start), 0.1j, 110))
+    for name, worst, start, gain in (("high", 0.5, worst_at_start, 10), ("low", 0.4, not worst_at_start, 5)):
+        write_range(tmp_path, name, frequency, two_port(0.1j, 1 / gain, gain * ramp(worst, 0.1, start), 0.1j, 110))
     found = rf.figures(tmp_path)
     assert found["k_min_high"] == pytest.approx(1.2401, rel=1e-9)
     assert found["delta_max_high"] == pytest.approx(0.51, rel=1e-9)
@@ -241,12 +244,12 @@ def test_least_k_and_greatest_delta(tmp_path, worst_at_start):
 def test_greatest_s11_in_the_match_band(tmp_path, worst_range, worst_ghz):
     frequency = np.linspace(1e9, 110e9, 219)
     ghz = frequency / 1e9
-    for name in rf.RANGES:
+    for name, gain in zip(rf.RANGES, (2.0, 0.5)):
         s11_db = np.full(219, -30.0)
         s11_db[(ghz > 56.2) & (ghz < 63.8)] = -20.0
         s11_db[np.isin(ghz, [55.5, 64.5])] = -3.0
         s11_db[ghz == (worst_ghz if name == worst_range else 120 - worst_ghz)] = -12.0 if name == worst_range else -15.0
-        write_range(tmp_path, name, frequency, two_port(10 ** (s11_db / 20), 0.01, 2.0, 0.01, 219))
+        write_range(tmp_path, name, frequency, two_port(10 ** (s11_db / 20), gain / 200, gain, 0.01, 219))
     assert rf.figures(tmp_path)["s11_max_db"] == pytest.approx(-12.0, abs=1e-9)
 
 
@@ -345,11 +348,21 @@ def test_garbled_ascii_file(tmp_path, fault):
     assert_script_refuses(target.parent)
 
 
-@pytest.mark.parametrize("fault", ["nan", "empty sweep", "frequency out of order", "sweeps differ", "two AC plots", "short sweep"])
+SWEEP_FAULTS = {
+    "nan": "NaN",
+    "empty sweep": "empty sweep",
+    "frequency out of order": "does not rise",
+    "sweeps differ": "different frequencies",
+    "two AC plots": "2 plots",
+    "short sweep": "does not cover",
+}
+
+
+@pytest.mark.parametrize("fault", SWEEP_FAULTS)
 def test_unusable_sweeps(tmp_path, fault):
     frequency = np.linspace(1e9, 110e9, 12)
-    for name in rf.RANGES:
-        write_range(tmp_path, name, frequency, plain(12))
+    write_range(tmp_path, "high", frequency, plain(12))
+    write_range(tmp_path, "low", frequency, plain(12, 0.5))
     target = tmp_path / "sp_low_p2.raw"
     voltages = {"frequency": frequency + 0j, "v(rfin)": np.full(12, 0.005 + 0j), "v(rfout)": np.full(12, 0.505 + 0j)}
     if fault == "nan":
@@ -365,9 +378,58 @@ def test_unusable_sweeps(tmp_path, fault):
         write_range(tmp_path, "low", frequency[[0, 1, 3, 2, *range(4, 12)]], plain(12))
     if fault == "two AC plots":
         write_raw(target, voltages, append=True)
-    with pytest.raises(rf.RawError):
+    with pytest.raises(rf.RawError, match=SWEEP_FAULTS[fault]):
         rf.figures(tmp_path)
     assert_script_refuses(tmp_path)
+
+
+# STALE RUNS
+
+def simulate_aborted(folder, deck):
+    """Run a deck whose analyses are made to abort, and check that they did and still left raw files."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck).write_text((CASES / deck).read_text())
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    assert "simulation(s) aborted" in done.stdout + done.stderr, done.stdout + done.stderr
+    assert len(list(folder.glob("sp_*.raw"))) == 4
+    return folder
+
+
+@pytest.mark.parametrize("deck, pair", [("stale_low.cir", "sp_high_p2.raw and sp_low_p1.raw"),
+                                        ("stale_port.cir", "sp_low_p1.raw and sp_low_p2.raw")])
+def test_stale_runs_from_aborted_analyses(tmp_path, deck, pair):
+    folder = simulate_aborted(tmp_path, deck)
+    with pytest.raises(rf.RawError, match=pair):
+        rf.figures(folder)
+    assert_script_refuses(folder)
+
+
+RUN_FILES = [f"sp_{name}_p{port}.raw" for name in rf.RANGES for port in (1, 2)]
+
+
+@pytest.mark.parametrize("copied", RUN_FILES)
+@pytest.mark.parametrize("replaced", RUN_FILES)
+def test_every_copied_run_is_refused(tmp_path, copied, replaced):
+    frequency = np.linspace(1e9, 110e9, 12)
+    write_range(tmp_path, "high", frequency, two_port(0.1, 0.02, 4.0, 0.2, 12))
+    write_range(tmp_path, "low", frequency, two_port(0.1, 0.02, 1.0, 0.3, 12))
+    if copied == replaced:
+        assert rf.figures(tmp_path)["step_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-9)
+        return
+    (tmp_path / replaced).write_bytes((tmp_path / copied).read_bytes())
+    with pytest.raises(rf.RawError, match="same sweep"):
+        rf.figures(tmp_path)
+    assert_script_refuses(tmp_path)
+
+
+def test_nearly_equal_runs_are_kept(tmp_path):
+    frequency = np.linspace(1e9, 110e9, 12)
+    write_range(tmp_path, "high", frequency, plain(12))
+    low = plain(12)
+    low[5, 1, 0] *= 1 + 1e-9
+    low[5, 0, 1] *= 1 + 1e-9
+    write_range(tmp_path, "low", frequency, low)
+    assert rf.figures(tmp_path)["step_db"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_script_needs_a_folder():
