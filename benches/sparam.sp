@@ -13,6 +13,19 @@ rport2 source2 rfout 50
 .control
 set filetype=binary
 
+* OPERATING POINT, HIGH RANGE
+op
+let ce_out = @q.xdut.xout.xqce1.qnpn13g2[ic] + @q.xdut.xout.xqce2.qnpn13g2[ic] + @q.xdut.xout.xqce3.qnpn13g2[ic]
++ + @q.xdut.xout.xqce4.qnpn13g2[ic] + @q.xdut.xout.xqce5.qnpn13g2[ic] + @q.xdut.xout.xqce6.qnpn13g2[ic]
++ + @q.xdut.xout.xqce7.qnpn13g2[ic] + @q.xdut.xout.xqce8.qnpn13g2[ic]
+let ce_in = @q.xdut.xin.xqce1.qnpn13g2[ic] + @q.xdut.xin.xqce2.qnpn13g2[ic] + @q.xdut.xin.xqce3.qnpn13g2[ic]
+let ce_out_ma = ce_out*1e3
+let ce_in_ma = ce_in*1e3
+let supply_ma = i(lbond_vcc)*1e3
+echo "ce_out_ma = $&ce_out_ma"
+echo "ce_in_ma = $&ce_in_ma"
+echo "supply_ma = $&supply_ma"
+
 * HIGH RANGE
 ac lin 219 1e9 110e9
 write sp_high_p1.raw v(rfin) v(rfout)
