@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 BENCHES := sparam function noise bias_loop
 PYTHON ?= python3
 
-.PHONY: results test check signoff mismatch clean
+.PHONY: results test check signoff mismatch clean layout
 
 # TYPICAL CORNER
 results:
@@ -12,6 +12,10 @@ results:
 	  signoff sim $(CONFIG) $$bench --corner tt > build/$$bench.tt.log 2>&1 || { cat build/$$bench.tt.log; exit 1; }; \
 	done
 	@for bench in $(BENCHES); do echo "## $$bench"; cat build/signoff/molvga.sim.$$bench/spec/table.md; echo; done
+
+# DRAWN OUTPUT STAGE
+layout:
+	$(PYTHON_EXE) layout/molvga_out.py
 
 # CI
 test:
