@@ -15,10 +15,10 @@ set filetype=binary
 
 * OPERATING POINT, HIGH RANGE
 op
-let ce_out = @q.xdut.xout.xqce1.qnpn13g2[ic] + @q.xdut.xout.xqce2.qnpn13g2[ic] + @q.xdut.xout.xqce3.qnpn13g2[ic]
-+ + @q.xdut.xout.xqce4.qnpn13g2[ic] + @q.xdut.xout.xqce5.qnpn13g2[ic] + @q.xdut.xout.xqce6.qnpn13g2[ic]
-+ + @q.xdut.xout.xqce7.qnpn13g2[ic] + @q.xdut.xout.xqce8.qnpn13g2[ic]
-let ce_in = @q.xdut.xin.xqce1.qnpn13g2[ic] + @q.xdut.xin.xqce2.qnpn13g2[ic] + @q.xdut.xin.xqce3.qnpn13g2[ic]
+* The extracted core renumbers its devices, so each stage current is read in its collector coil,
+* which carries the CE current less the CB base current in the high range.
+let ce_out = -@l.xdut.xmnout.xlload.l1[i]
+let ce_in = -@l.xdut.xmnmid.xlload.l1[i]
 let ce_out_ma = ce_out*1e3
 let ce_in_ma = ce_in*1e3
 let supply_ma = i(lbond_vcc)*1e3
