@@ -21,6 +21,7 @@ results:
 	@mkdir -p build/results
 	@for bench in $(BENCHES); do \
 	  run="signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS) --out build/results/$$bench"; \
+	  $(PYTHON) -m molvga.runs revision > build/results/$$bench.revision; \
 	  echo "$$run" | tee build/results/$$bench.command; \
 	  $$run > build/results/$$bench.log 2>&1; echo $$? > build/results/$$bench.status; \
 	done
@@ -45,6 +46,7 @@ check: test signoff
 mismatch:
 	@mkdir -p build/runs doc/runs
 	@run="signoff sim $(CONFIG) sparam --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/runs/mismatch"; \
+	  $(PYTHON) -m molvga.runs revision | tee build/runs/mismatch.revision; \
 	  echo "$$run" | tee build/runs/mismatch.command; \
 	  $$run > build/runs/mismatch.log 2>&1; echo $$? > build/runs/mismatch.status
 	@$(PYTHON) -m molvga.runs mismatch build/runs/mismatch --config $(CONFIG) --samples $(MISMATCH_SAMPLES) \
@@ -56,6 +58,7 @@ crossings:
 	@mkdir -p build/runs/crossings doc/runs
 	@for corner in $(CROSSINGS); do \
 	  run="signoff sim $(RUNS_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out build/runs/crossings/$$corner"; \
+	  $(PYTHON) -m molvga.runs revision | tee build/runs/crossings/$$corner.revision; \
 	  echo "$$run" | tee build/runs/crossings/$$corner.command; \
 	  $$run > build/runs/crossings/$$corner.log 2>&1; echo $$? > build/runs/crossings/$$corner.status; \
 	done
@@ -68,6 +71,7 @@ crossings:
 admittance:
 	@mkdir -p build/runs doc/runs
 	@run="signoff sim $(RUNS_CONFIG) admittance --corner tt -j $(JOBS) --out build/runs/admittance"; \
+	  $(PYTHON) -m molvga.runs revision | tee build/runs/admittance.revision; \
 	  echo "$$run" | tee build/runs/admittance.command; \
 	  $$run > build/runs/admittance.log 2>&1; echo $$? > build/runs/admittance.status
 	@$(PYTHON) -m molvga.runs sweep build/runs/admittance --bench admittance --target admittance \
@@ -78,6 +82,7 @@ admittance:
 selfheating:
 	@mkdir -p build/runs doc/runs
 	@run="signoff sim $(RUNS_CONFIG) selfheating --corner tt --at temp=$(TEMPERATURES) -j $(JOBS) --out build/runs/selfheating"; \
+	  $(PYTHON) -m molvga.runs revision | tee build/runs/selfheating.revision; \
 	  echo "$$run" | tee build/runs/selfheating.command; \
 	  $$run > build/runs/selfheating.log 2>&1; echo $$? > build/runs/selfheating.status
 	@$(PYTHON) -m molvga.runs sweep build/runs/selfheating --bench selfheating --target selfheating \

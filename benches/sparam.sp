@@ -10,21 +10,18 @@ rport2 source2 rfout 50
 * SUPPLIES, RANGE DRIVE AND THE AMPLIFIER
 .include benches/supplies.inc
 
+* Device currents are kept in the operating point for the post script, and in every AC plot too,
+* since a save list cannot leave them out.
+.options savecurrents
+
 .control
 set filetype=binary
 
 * OPERATING POINT, HIGH RANGE
+* The post script sums the CE currents from this plot. It finds the CE devices in cells.spice by
+* their ports, since extraction renumbers the devices of a drawn cell.
 op
-* The extracted core renumbers its devices, so each stage current is read in its collector coil,
-* which carries the CE current less the CB base current in the high range.
-let ce_out = -@l.xdut.xmnout.xlload.l1[i]
-let ce_in = -@l.xdut.xmnmid.xlload.l1[i]
-let ce_out_ma = ce_out*1e3
-let ce_in_ma = ce_in*1e3
-let supply_ma = i(lbond_vcc)*1e3
-echo "ce_out_ma = $&ce_out_ma"
-echo "ce_in_ma = $&ce_in_ma"
-echo "supply_ma = $&supply_ma"
+write sp_op.raw
 
 * HIGH RANGE
 ac lin 219 1e9 110e9

@@ -11,6 +11,8 @@ SWEEP = (1e9, 110e9)
 MATCH_BAND = (56e9, 64e9)
 UNILATERAL_K = 1e9
 RANGES = ("high", "low")
+# CE devices of each stage, found by their ports in the run's netlist, and where the stage sits in the bench
+CE_STAGES = (("out", "molvga_out", "xdut.xout"), ("in", "molvga_in", "xdut.xin"))
 HEADER_KEYS = {"title", "date", "command", "plotname", "flags", "no. variables", "no. points",
                "dimensions", "option", "variables", "binary", "values"}
 
@@ -320,20 +322,99 @@ def figures(folder, amplitude=1.0, z0=50.0):
     return {name: float(value) for name, value in found.items()}
 
 
+# OPERATING POINT
+
+def subcircuit_instances(netlist, cell):
+    """Name, nodes and model of every instance in one subcircuit of a SPICE netlist."""
+    lines = []
+    for line in netlist.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    instances, inside, found = [], False, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x":
+            model = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+            instances.append((words[0].lower(), [word.lower() for word in words[1:model]], words[model].lower()))
+    if not found:
+        raise RawError(f"the netlist has no subcircuit {cell}")
+    return instances
+
+
+def ce_devices(netlist, cell):
+    """The npn13G2 instances of a stage with their base on IN and their emitter on GND.
+
+    Extraction renumbers the devices of a drawn cell, so they are found by their ports, whose names
+    both views keep.
+    """
+    devices = [name for name, nodes, model in subcircuit_instances(netlist, cell)
+               if model == "npn13g2" and len(nodes) >= 3 and nodes[1:3] == ["in", "gnd"]]
+    if not devices:
+        raise RawError(f"{cell} has no npn13G2 with its base on IN and its emitter on GND")
+    return devices
+
+
+def operating_point(folder, name):
+    """CE collector currents (mA), their mean junction temperature rise (K) and the VCC pin current (mA).
+
+    The run writes its operating point with device currents (.options savecurrents) to name, and
+    signoff leaves the netlist of the cells beside it in cells.spice.
+    """
+    folder = Path(folder)
+    plots = [plot for plot in read_raw(folder / name) if plot.name.lower() == "operating point"]
+    if len(plots) != 1:
+        raise RawError(f"{folder / name}: {len(plots)} operating points, not one")
+    try:
+        netlist = (folder / "cells.spice").read_text()
+    except OSError as error:
+        raise RawError(f"{folder / 'cells.spice'}: {error.strerror}") from None
+
+    def value(vector_name):
+        values = vector(plots[0], vector_name).real
+        if len(values) != 1 or not np.isfinite(values[0]):
+            raise RawError(f"{folder / name}: {vector_name} is not one finite value")
+        return float(values[0])
+
+    found = {}
+    for stage, cell, path in CE_STAGES:
+        devices = ce_devices(netlist, cell)
+        found[f"ce_{stage}_ma"] = sum(value(f"i(@q.{path}.{device}.qnpn13g2[ic])") for device in devices) * 1e3
+        found[f"rise_{stage}_k"] = float(np.mean([value(f"v({path}.{device}.t)") for device in devices]))
+    found["supply_ma"] = value("i(lbond_vcc)") * 1e3
+    return found
+
+
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m molvga.rf", description="Figures of the sparam runs.")
+    parser = argparse.ArgumentParser(prog="python3 -m molvga.rf", description="Figures of the sparam runs and operating points.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--amplitude", type=float, default=1.0, help="AC amplitude of the driven source, V")
     parser.add_argument("--z0", type=float, default=50.0, help="port resistance, ohm")
+    parser.add_argument("--op", help="raw file of the operating point with device currents, for the CE currents")
+    parser.add_argument("--op-only", action="store_true", help="print the operating point figures alone")
     options = parser.parse_args(argv)
     if not options.dir:
         print("error: give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
+    if options.op_only and not options.op:
+        print("error: --op-only needs --op", file=sys.stderr)
+        return 2
 
     try:
-        found = figures(options.dir, options.amplitude, options.z0)
+        found = {} if options.op_only else figures(options.dir, options.amplitude, options.z0)
+        if options.op:
+            found.update(operating_point(options.dir, options.op))
     except RawError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -442,3 +442,84 @@ def assert_script_refuses(folder):
     assert done.returncode != 0
     assert not FIGURE_LINE.search(done.stdout), done.stdout
     assert done.stderr.startswith("error: ")
+
+
+# OPERATING POINT
+
+CELLS = """* The cells of bench sparam
+.subckt molvga_out IN OUT VCC GND IB IB_SENSE VHI VLO RSEL RSELB
+X203 cc IN GND GND npn13g2 nx=3
+X204 cc IN GND GND npn13g2
++ nx=3
+X17 dump bd4 e4 GND npn13g2 nx=1
+X18 refc refb GND GND npn13g2 nx=1
+X19 cc IN vbb GND rsil w=1u l=188u
+.ends molvga_out
+.subckt molvga_in IN OUT VCC GND IB VCB
+xqce1 cc IN GND GND npn13G2 Nx=3 ; 1 mA per Nx
+xqcb1 OUT bcb cc GND npn13G2 Nx=3
+.ends molvga_in
+"""
+
+
+def write_op(folder, currents, rises, supply=0.0386, cells=CELLS):
+    """An operating point of ngspice's savecurrents form and its cells.spice."""
+    vectors = {"v(rfin)": [0.0]}
+    for device, current in currents.items():
+        vectors[f"i(@q.{device}.qnpn13g2[ic])"] = [current]
+    for device, rise in rises.items():
+        vectors[f"v({device}.t)"] = [rise]
+    vectors["i(lbond_vcc)"] = [supply]
+    write_raw(folder / "sp_op.raw", vectors, plotname="Operating Point")
+    (folder / "cells.spice").write_text(cells)
+    return folder
+
+
+OP_CURRENTS = {"xdut.xout.x203": 0.010, "xdut.xout.x204": 0.014, "xdut.xout.x17": 0.5, "xdut.xout.x18": 0.7,
+               "xdut.xin.xqce1": 0.009, "xdut.xin.xqcb1": 0.3}
+OP_RISES = {"xdut.xout.x203": 12.0, "xdut.xout.x204": 16.0, "xdut.xout.x17": 90.0, "xdut.xout.x18": 90.0,
+            "xdut.xin.xqce1": 14.5, "xdut.xin.xqcb1": 90.0}
+
+
+def test_ce_currents_by_their_ports(tmp_path):
+    found = rf.operating_point(write_op(tmp_path, OP_CURRENTS, OP_RISES, supply=0.0386), "sp_op.raw")
+    assert found["ce_out_ma"] == pytest.approx(24.0, abs=1e-9)
+    assert found["ce_in_ma"] == pytest.approx(9.0, abs=1e-9)
+    assert found["rise_out_k"] == pytest.approx(14.0, abs=1e-9)
+    assert found["rise_in_k"] == pytest.approx(14.5, abs=1e-9)
+    assert found["supply_ma"] == pytest.approx(38.6, abs=1e-9)
+
+
+def test_script_adds_the_operating_point(pads, tmp_path):
+    folder = write_op(copy_runs(pads, tmp_path), OP_CURRENTS, OP_RISES, supply=-0.002)
+    done = run_script("--dir", str(folder), "--op", "sp_op.raw")
+    assert done.returncode == 0, done.stderr
+    found = printed(done.stdout)
+    assert list(found)[:len(NAMES)] == NAMES
+    assert (found["ce_out_ma"], found["supply_ma"]) == (pytest.approx(24.0), pytest.approx(-2.0))
+
+    done = run_script("--dir", str(folder), "--op", "sp_op.raw", "--op-only")
+    assert list(printed(done.stdout)) == ["ce_out_ma", "rise_out_k", "ce_in_ma", "rise_in_k", "supply_ma"]
+
+
+OP_FAULTS = {
+    "no cells.spice": lambda folder: (folder / "cells.spice").unlink(),
+    "cell missing": lambda folder: (folder / "cells.spice").write_text(CELLS.split(".subckt molvga_in")[0]),
+    "no CE device": lambda folder: (folder / "cells.spice").write_text(CELLS.replace("X203 cc IN GND", "X203 cc IN e1")
+                                                                       .replace("X204 cc IN GND", "X204 cc IN e2")),
+    "current missing": lambda folder: write_op(folder, {name: value for name, value in OP_CURRENTS.items()
+                                                        if name != "xdut.xout.x203"}, OP_RISES),
+    "no operating point": lambda folder: (folder / "sp_op.raw").write_bytes(
+        (folder / "sp_op.raw").read_bytes().replace(b"Operating Point", b"AC Analysis")),
+    "garbled file": lambda folder: (folder / "sp_op.raw").write_bytes(b"\x00garbage\n"),
+}
+
+
+@pytest.mark.parametrize("fault", OP_FAULTS)
+def test_unusable_operating_point(tmp_path, fault):
+    write_op(tmp_path, OP_CURRENTS, OP_RISES)
+    OP_FAULTS[fault](tmp_path)
+    with pytest.raises(rf.RawError):
+        rf.operating_point(tmp_path, "sp_op.raw")
+    done = run_script("--dir", str(tmp_path), "--op", "sp_op.raw", "--op-only")
+    assert done.returncode != 0 and not FIGURE_LINE.search(done.stdout)

@@ -25,6 +25,7 @@ def table(*statuses):
 def keep_sim(folder, output, status, table_text, command="signoff sim signoff/molvga.toml sparam --corner tt"):
     """A signoff sim as the Makefile keeps it: FOLDER.command, .log and .status beside FOLDER/spec/table.md."""
     (folder / "spec").mkdir(parents=True, exist_ok=True)
+    folder.with_name(f"{folder.name}.revision").write_text("0123abcd" * 5 + ", with uncommitted changes in ip/molvga_out.sp\n")
     folder.with_name(f"{folder.name}.command").write_text(command + "\n")
     folder.with_name(f"{folder.name}.log").write_text(output)
     folder.with_name(f"{folder.name}.status").write_text(f"{status}\n")
@@ -98,13 +99,17 @@ def test_results_prints_every_table_and_fails_only_for_a_failed_run(tmp_path):
     assert done.stdout.count("| Row |") == 3 and "function: function tt: ngspice: Error" in done.stdout
 
 
-@pytest.mark.parametrize("damage", ["no status", "garbled status", "no log"])
+@pytest.mark.parametrize("damage", ["no status", "garbled status", "no log", "no revision", "empty revision"])
 def test_results_refuse_a_missing_or_garbled_record(tmp_path, damage):
     folder = keep_sim(tmp_path / "sparam", "sparam tt: gain_high_db=25\n", 0, table("met"))
     if damage == "no status":
         folder.with_name("sparam.status").unlink()
     elif damage == "garbled status":
         folder.with_name("sparam.status").write_text("done\n")
+    elif damage == "no revision":
+        folder.with_name("sparam.revision").unlink()
+    elif damage == "empty revision":
+        folder.with_name("sparam.revision").write_text("")
     else:
         folder.with_name("sparam.log").unlink()
     done = run_module("results", str(folder))
@@ -236,7 +241,7 @@ def test_sweep_orders_runs_by_the_swept_value(tmp_path):
     text, complete = runs.sweep(folder, "selfheating", "selfheating", "Self-heating")
     assert complete
     assert re.findall(r"\| tt_temp_(-?\d+)\.0 \| (\S+) \|", text) == [("-20", "23.5"), ("10", "23.7"), ("85", "23.9")]
-    assert "--at temp=-20,85    (exit status 0)" in text
+    assert "--at temp=-20,85    (exit status 0, circuit revision 0123abcd0123abcd" in text
     assert np.isclose(runs.run_order("tt_temp_-5.0")[0], -5.0)
 
 
