@@ -10,6 +10,10 @@ MISMATCH_SAMPLES := 300
 CROSSINGS := tt ss_cold_2v625 ff_hot_2v375 tt_passives_wcs tt_passives_bcs ss_hot_passives_bcs ff_cold_passives_wcs
 CROSSING_BENCHES := bias range sparam noise
 TEMPERATURES := -20,-5,10,25,40,55,70,85
+ADMITTANCE_NOTE := The g and b columns are the conductance and susceptance in mS. out_high and out_low look into OUT \
+  of molvga_out in each range, and load looks into the output coil cell with its 50 ohm load.
+SELFHEATING_NOTE := ce_out_ma and ce_in_ma are the summed collector currents of the output and input CE devices, \
+  rise_out_k and rise_in_k their mean junction temperature rise above ambient, and supply_ma the VCC pin current.
 
 .PHONY: results test check signoff mismatch crossings admittance selfheating clean layout
 
@@ -75,7 +79,8 @@ admittance:
 	  echo "$$run" | tee build/runs/admittance.command; \
 	  $$run > build/runs/admittance.log 2>&1; echo $$? > build/runs/admittance.status
 	@$(PYTHON) -m molvga.runs sweep build/runs/admittance --bench admittance --target admittance \
-	  --title "Admittance looking into OUT of molvga_out at 60 GHz" > build/runs/admittance.txt; status=$$?; \
+	  --title "Admittance looking into OUT of molvga_out at 60 GHz" --note "$(ADMITTANCE_NOTE)" \
+	  > build/runs/admittance.txt; status=$$?; \
 	  if [ $$status -le 1 ]; then cp build/runs/admittance.txt doc/runs/admittance.txt; cat doc/runs/admittance.txt; fi; \
 	  exit $$status
 
@@ -86,7 +91,8 @@ selfheating:
 	  echo "$$run" | tee build/runs/selfheating.command; \
 	  $$run > build/runs/selfheating.log 2>&1; echo $$? > build/runs/selfheating.status
 	@$(PYTHON) -m molvga.runs sweep build/runs/selfheating --bench selfheating --target selfheating \
-	  --title "CE currents and junction temperature rise from -20 to 85 C" > build/runs/selfheating.txt; status=$$?; \
+	  --title "CE currents and junction temperature rise from -20 to 85 C" --note "$(SELFHEATING_NOTE)" \
+	  > build/runs/selfheating.txt; status=$$?; \
 	  if [ $$status -le 1 ]; then cp build/runs/selfheating.txt doc/runs/selfheating.txt; cat doc/runs/selfheating.txt; fi; \
 	  exit $$status
 

@@ -386,7 +386,7 @@ def crossings(folders, benches, config):
 
 # MAKE ADMITTANCE, MAKE SELFHEATING
 
-def sweep(folder, bench, target, title):
+def sweep(folder, bench, target, title, note=""):
     """A record of every run of one bench, one line a run, and whether every run gave its figures."""
     command, output, status, table = read_sim(folder)
     judged = judge_sim(output, status, table)
@@ -397,6 +397,7 @@ def sweep(folder, bench, target, title):
     names = list(dict.fromkeys(name for run in runs for name in run.figures))
 
     lines = header(title, target, [command])
+    lines += [note, ""] if note else []
     lines += markdown(["Run", *names], [[run.name, *(number(run.figures.get(name, np.nan)) for name in names)]
                                         for run in runs]) + [""]
     # runs that failed are named from their folders, and signoff's own words for them are dropped
@@ -435,6 +436,7 @@ def main(argv=None):
     sweep_command.add_argument("--bench", required=True)
     sweep_command.add_argument("--target", required=True)
     sweep_command.add_argument("--title", required=True)
+    sweep_command.add_argument("--note", default="", help="a paragraph on the figures, printed above the table")
     options = parser.parse_args(argv)
 
     try:
@@ -448,7 +450,7 @@ def main(argv=None):
         elif options.command == "crossings":
             text, complete = crossings(options.folders, options.benches.split(), options.config)
         else:
-            text, complete = sweep(options.folder, options.bench, options.target, options.title)
+            text, complete = sweep(options.folder, options.bench, options.target, options.title, options.note)
     except RunsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

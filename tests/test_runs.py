@@ -238,8 +238,8 @@ def test_sweep_orders_runs_by_the_swept_value(tmp_path):
                       command="signoff sim signoff/runs/molvga_runs.toml selfheating --corner tt --at temp=-20,85")
     for temperature, current in ((85, 23.9), (-20, 23.5), (10, 23.7)):
         keep_run(folder / "spec" / "selfheating" / f"tt_temp_{temperature}.0", {"ce_out_ma": current})
-    text, complete = runs.sweep(folder, "selfheating", "selfheating", "Self-heating")
-    assert complete
+    text, complete = runs.sweep(folder, "selfheating", "selfheating", "Self-heating", note="Currents in mA.")
+    assert complete and "\nCurrents in mA.\n" in text
     assert re.findall(r"\| tt_temp_(-?\d+)\.0 \| (\S+) \|", text) == [("-20", "23.5"), ("10", "23.7"), ("85", "23.9")]
     assert "--at temp=-20,85    (exit status 0, circuit revision 0123abcd0123abcd" in text
     assert np.isclose(runs.run_order("tt_temp_-5.0")[0], -5.0)
