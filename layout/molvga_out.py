@@ -22,15 +22,19 @@ COLUMN = 6.7                # npn13G2 Nx=1 cells abut at their substrate rings
 GAP = 6.0                   # between pairs: emitter drop, base spines, cap pins
 PITCH = 4 * COLUMN + GAP
 ROLES = "sdds"              # signal and dump columns of a pair, common centroid
-Y_ROW_A, Y_ROW_B = 5.25, -5.25
-OUT_LINE = (0.2, 2.2)
-DUMP_LINE = (-3.6, -1.6)
+Y_ROW_A, Y_ROW_B = 3.78, -3.78  # the two rows abut at their substrate rings as well
+JOIN = Y_ROW_A - 1.01       # collector strips face each other across the channel
+BASE = Y_ROW_A + 1.26       # outer edge of the base strips
+OUT_STRAP = (-0.9, 0.9)     # TopMetal1 over the channel centre
+DUMP_STRAP = (-12.0, -9.0)  # TopMetal1 below row B, more than 8 um clear of OUT
+DUMP_X = (-5.6, -2.6)       # dump strap down to its feed resistor and the decoupling plates
+DUMP_DROP = (-JOIN + 0.2, -JOIN + 1.4)  # where a dump column leaves its collector join
 Y_CE = -63.9
-X_LEFT, X_RIGHT = -35.0, 287.5
+X_LEFT, X_RIGHT = -41.0, 287.5
 Y_TOP, Y_BOTTOM = 93.0, -128.0
 
-# which line each column's collectors join, by role
-COLLECTOR = {"s": OUT_LINE, "d": DUMP_LINE}
+# which node each column's collectors join, by role
+COLLECTOR = {"s": "OUT", "d": "dump"}
 
 
 class Drawing:
@@ -96,6 +100,15 @@ class Drawing:
             if index < high and metal != "Metal5":
                 self.vias(*CUTS[metal], x1, y1, x2, y2)
 
+    def tower(self, x1, y1, x2, y2, bottom, cuts=None):
+        """Stack up to TopMetal1. With cuts given, TopVia1 goes only there and the caller's
+        TopMetal1 must enclose it by 0.42 um."""
+        self.stack(x1, y1, x2, y2, bottom, "Metal5")
+        if cuts is None:
+            cuts = (x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42)
+            self.box("TopMetal1", x1, y1, x2, y2)
+        self.vias("TopVia1", 0.42, 0.5, 0.0, *cuts)
+
     def top_pin(self, x1, y1, x2, y2):
         """TopMetal1 pad over a Metal5 pad, with TopVia1 enclosed by both."""
         self.box("Metal5", x1, y1, x2, y2)
@@ -142,39 +155,47 @@ def draw(drawing):
         row_b = d.device("npn1", "npn13G2", npn1, x, Y_ROW_B)
         row_a = d.device("npn1", "npn13G2", npn1, x, Y_ROW_A, mirror=True)
 
-        # collectors of both rows joined across the channel, then to OUT or dump
-        d.box("Metal1", x - 0.8, -4.24, x + 0.8, 4.24)
-        line = COLLECTOR[role]
-        d.stack(x - 0.7, line[0] + 0.4, x + 0.7, line[1] - 0.4, "Metal1", "Metal3")
+        # collectors of both rows joined across the channel
+        d.box("Metal1", x - 0.8, -JOIN, x + 0.8, JOIN)
+        node = COLLECTOR[role]
 
-        # bases up to a Metal4 column
+        # OUT rises straight to its strap with six cuts a level and two TopVia1, as small as
+        # a column's 1.5 mA allows (0.4 mA a cut, 1.4 mA a TopVia1)
+        if node == "OUT":
+            d.stack(x - 0.64, -0.4, x + 0.64, 0.4, "Metal1", "Metal4")
+            d.box("Metal5", x - 0.8, -0.4, x + 0.8, 0.4)
+            d.vias("Via4", 0.19, 0.29, 0.06, x - 0.64, -0.4, x + 0.64, 0.4)
+            d.vias("TopVia1", 0.42, 0.5, 0.0, x - 0.7, -0.3, x + 0.7, 0.3)
+
+        # dump leaves on Metal3 across row B to its strap below
+        else:
+            d.stack(x - 0.7, DUMP_DROP[0], x + 0.7, DUMP_DROP[1], "Metal1", "Metal3")
+            d.box("Metal3", x - 0.7, DUMP_STRAP[0] + 0.2, x + 0.7, DUMP_DROP[1])
+            d.tower(x - 0.8, DUMP_STRAP[0] + 0.2, x + 0.8, DUMP_STRAP[1] - 0.2, "Metal3",
+                    (x - 0.7, DUMP_STRAP[0] + 0.5, x + 0.7, DUMP_STRAP[1] - 0.5))
+
+        # bases: row B reaches row A through a Metal1 jumper on the column edge, clear of the
+        # collector joins, and row A rises to a Metal4 column
+        jumper = x + (COLUMN / 2 if column % 2 else -COLUMN / 2)
+        reach = BASE + 0.5
+        d.box("Metal1", jumper - 0.4, -reach, jumper + 0.4, reach)
         for trans, sign in ((row_a, 1), (row_b, -1)):
             strip = pin(trans, -0.975, -1.26, 0.975, -1.02)
-            inner = strip.top if sign > 0 else strip.bottom
-            d.box("Metal1", x - 0.6, inner, x + 0.6, sign * 8.1)
-            d.stack(x - 0.5, sign * 7.2, x + 0.5, sign * 8.0, "Metal1", "Metal4")
+            d.box("Metal1", min(strip.left, jumper - 0.4), min(strip.bottom, sign * reach),
+                  max(strip.right, jumper + 0.4), max(strip.top, sign * reach))
+        d.box("Metal1", x - 0.6, BASE - 0.2, x + 0.6, BASE + 1.6)
+        d.stack(x - 0.5, BASE + 0.7, x + 0.5, BASE + 1.5, "Metal1", "Metal4")
         top = 10.2 if role == "s" else 11.8
-        d.box("Metal4", x - 0.4, -8.0, x + 0.4, top)
+        d.box("Metal4", x - 0.4, BASE + 0.7, x + 0.4, top)
         d.stack(x - 0.4, top - 0.9, x + 0.4, top - 0.1, "Metal3", "Metal4")
 
-    # Metal3 lines take the columns, TopMetal1 straps above carry the current
-    # (Metal3 is rated 2 mA/um, TopMetal1 15 mA/um; OUT takes up to 24 mA)
-    dump_end = 7 * PITCH + 3.35 + 2 * COLUMN + 0.7
-    out_end = 7 * PITCH + 4 * COLUMN + GAP / 2 + 1.5
-    d.box("Metal3", 2.0, OUT_LINE[0], out_end, OUT_LINE[1])
-    d.box("Metal3", -18.5, DUMP_LINE[0], dump_end, DUMP_LINE[1])
-    d.box("TopMetal1", 2.0, 0.6, out_end, 2.4)
-    d.box("TopMetal1", -18.5, -8.0, dump_end, -5.0)
-    for pair in range(8):
-        for x in (pair * PITCH + 3.35 + 1.5 * COLUMN, pair * PITCH + 4 * COLUMN + GAP / 2):
-            d.stack(x - 1.5, OUT_LINE[0], x + 1.5, OUT_LINE[1], "Metal3", "Metal5")
-            d.vias("TopVia1", 0.42, 0.5, 0.0, x - 1.05, 1.02, x + 1.05, 1.98)
-            if x < dump_end:
-                d.stack(x - 1.5, DUMP_LINE[0], x + 1.5, DUMP_LINE[0] + 2.0, "Metal3", "Metal5")
-                d.vias("TopVia1", 0.42, 0.5, 0.0, x - 1.05, -3.3, x + 1.05, -2.52)
-                d.box("TopMetal1", x - 1.5, -5.0, x + 1.5, -2.1)
-    d.label("TopMetal1", "OUT", out_end - 1.0, 1.5)
-    d.label("Metal3", "dump", -17.0, sum(DUMP_LINE) / 2)
+    # OUT and dump straps on TopMetal1 (15 mA/um; OUT takes up to 24 mA, dump 18 mA)
+    out_end = 7 * PITCH + 3.35 + 3 * COLUMN + 1.2
+    dump_end = 7 * PITCH + 3.35 + 2 * COLUMN + 1.5
+    d.box("TopMetal1", 2.1, OUT_STRAP[0], out_end, OUT_STRAP[1])
+    d.box("TopMetal1", DUMP_X[0], DUMP_STRAP[0], dump_end, DUMP_STRAP[1])
+    d.label("TopMetal1", "OUT", out_end - 0.7, 0.0)
+    d.label("TopMetal1", "dump", DUMP_X[0] + 1.5, sum(DUMP_STRAP) / 2)
 
     for pair in range(8):
         x0 = pair * PITCH
@@ -218,6 +239,21 @@ def draw(drawing):
         d.box("Metal1", xr - 2.98, -37.0, xr + 2.98, -35.57)
         d.stack(xr - 2.9, -36.9, xr + 2.9, -36.0, "Metal1", "Metal3")
 
+    # SHIELDS
+    # Metal4 over both emitter rows and Metal3 over each emitter drop where it crosses the
+    # channel: OUT on TopMetal1 sees ground there instead of the emitters. The row shields end
+    # on the dummies' ground stacks and are tied to the MIM ground plane above at every drop.
+    left, right = dummies[0] - 5.1, dummies[1] + 5.1
+    for sign in (1, -1):
+        d.box("Metal4", left, sign * (Y_ROW_A - 0.77), right, sign * (Y_ROW_A + 0.785))
+    for pair in range(8):
+        drop = pair * PITCH + 4 * COLUMN + 1.5
+        d.box("Metal3", drop - 1.2, -Y_ROW_A - 0.6, drop + 1.2, Y_ROW_A + 0.6)
+        for y in (Y_ROW_B, Y_ROW_A):
+            d.vias("Via3", 0.19, 0.29, 0.06, drop - 1.2, y - 0.6, drop + 1.2, y + 0.6)
+        d.box("Metal5", drop - 1.0, Y_ROW_A - 0.6, drop + 1.0, 12.6)
+        d.vias("Via4", 0.19, 0.29, 0.06, drop - 1.0, Y_ROW_A - 0.6, drop + 1.0, Y_ROW_A + 0.6)
+
     # MIM bottom plates share one Metal5 ground plane with holes at the spine pins
     plane = db.Region(db.DBox(X_LEFT + 8, 12.6, X_RIGHT - 8, 55.6).to_itype(0.001))
     for pair in range(8):
@@ -236,8 +272,8 @@ def draw(drawing):
         bar = x + outward * 4.35
         row_b = d.device("npn1", "npn13G2", npn1, x, Y_ROW_B)
         row_a = d.device("npn1", "npn13G2", npn1, x, Y_ROW_A, mirror=True)
-        d.box("Metal1", x - 0.8, -4.24, x + 0.8, 4.24)
-        d.box("Metal1", bar - 0.75, -6.51, bar + 0.75, 6.51)
+        d.box("Metal1", x - 0.8, -JOIN, x + 0.8, JOIN)
+        d.box("Metal1", bar - 0.75, -BASE, bar + 0.75, BASE)
         d.box("Metal1", bar, -0.3, x, 0.3)
         for trans in (row_a, row_b):
             strip = pin(trans, -0.975, -1.26, 0.975, -1.02)
@@ -413,21 +449,22 @@ def draw_tree(d):
 
 
 def draw_dump(d):
-    # dump strap down the left side to its feed resistor and decoupling
-    d.box("TopMetal1", -18.5, -5.0, -16.0, -62.6)
-    d.box("TopMetal1", -18.5, -65.6, 31.55, -62.6)
+    # feed resistor turned on its side under the row end, heads on Metal1 up to TopMetal1
+    trans = d.device("rdump", "rsil", {"w": "40u", "l": "13.3u"}, -6.0, -60.0, rotation=90)
+    feed = pin(trans, 0.02, -0.33, 39.98, -0.07)
+    supply = pin(trans, 0.02, 13.37, 39.98, 13.63)
+    d.box("Metal1", feed.left, feed.bottom, DUMP_X[1], feed.top)
+    d.tower(DUMP_X[0], feed.bottom + 0.2, DUMP_X[1], feed.top - 0.2, "Metal1")
+    d.box("Metal1", supply.left - 2.0, supply.bottom, supply.right, supply.top)
+    d.tower(supply.left - 2.0, supply.bottom + 0.2, supply.right - 0.1, supply.top - 0.2, "Metal1")
+    d.box("TopMetal1", X_LEFT, supply.bottom + 0.2, supply.right - 0.1, supply.top - 0.2)
 
-    x = -18.0
-    d.device("rdump", "rsil", {"w": "40u", "l": "13.3u"}, x, -81.0)
-    d.box("Metal1", x + 0.02, -67.63, x + 39.98, -65.6)
-    d.stack(x + 0.2, -67.0, x + 39.8, -65.6, "Metal1", "TopMetal1")
-    d.box("Metal1", x + 0.02, -83.4, x + 39.98, -81.07)
-    d.stack(x + 0.2, -83.4, x + 39.8, -81.6, "Metal1", "TopMetal1")
-    d.box("TopMetal1", X_LEFT, -84.5, x + 39.8, -81.5)
-
-    d.device("cdump", "cmim", {"w": "60u", "l": "60u"}, 28.0, -127.0)
-    d.box("TopMetal1", 28.55, -67.6, 31.55, -62.6)
-    d.box("Metal5", X_LEFT + 14, -100.0, 28.0, -90.0)
+    # two decoupling plates side by side, top plates joined below the resistor
+    d.box("TopMetal1", DUMP_X[0], -65.6, DUMP_X[1], DUMP_STRAP[1])
+    d.box("TopMetal1", DUMP_X[0], -65.6, 31.55, -62.6)
+    for x, pin_x in ((-33.0, DUMP_X[0]), (28.0, 28.55)):
+        d.device("cdump", "cmim", {"w": "60u", "l": "60u"}, x, -127.0)
+        d.box("TopMetal1", pin_x, -67.6, pin_x + 3.0, -62.6)
 
 
 def serpentine(d, key, width, length, count, pitch, x, y):
