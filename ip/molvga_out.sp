@@ -23,7 +23,8 @@ xccomp IB GND cap_cmim w=56u l=56u                      ; 4.7 pF, helper loop do
 
 * DUMP NODE
 xrdump VCC dump GND rsil w=40u l=13.3u                  ; 2.5 ohm, 0.5 mA/um at 18 mA, dump current stays off the shared supply
-xcdump dump GND cap_cmim w=60u l=60u                    ; 5.4 pF undamped, local return for 18 mA of dump current
+xcdump1 dump GND cap_cmim w=60u l=60u                   ; 10.8 pF undamped in two plates, local return for 18 mA of dump current
+xcdump2 dump GND cap_cmim w=60u l=60u
 
 * PAIR 1: SWITCHED PAIR
 xrdeg1 cc e1 GND rsil w=6u l=25u            ; 30 ohm, about 4/gm, sets split sensitivity to area near 0.3
