@@ -36,8 +36,8 @@ xqd11 dump bd1 e1 GND npn13G2 Nx=1
 xqd12 dump bd1 e1 GND npn13G2 Nx=1
 xqd13 dump bd1 e1 GND npn13G2 Nx=1
 xqd14 dump bd1 e1 GND npn13G2 Nx=1
-xcbs1 bs1 GND cap_cmim w=20u l=20u                  ; 600 fF peaking, base near AC ground so the split holds
-xcbd1 bd1 GND cap_cmim w=20u l=20u
+xcbs1 bs1 GND cap_cmim w=14u l=14u                  ; 300 fF, a larger Cb raises the systematic step
+xcbd1 bd1 GND cap_cmim w=14u l=14u
 xmsh1 bs1 RSELB VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u ; about 300 ohm at the VLO level, rail plus switch under 500 ohm
 xmsl1 bs1 RSEL VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmdl1 bd1 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
@@ -53,8 +53,8 @@ xqd21 dump bd2 e2 GND npn13G2 Nx=1
 xqd22 dump bd2 e2 GND npn13G2 Nx=1
 xqd23 dump bd2 e2 GND npn13G2 Nx=1
 xqd24 dump bd2 e2 GND npn13G2 Nx=1
-xcbs2 bs2 GND cap_cmim w=20u l=20u
-xcbd2 bd2 GND cap_cmim w=20u l=20u
+xcbs2 bs2 GND cap_cmim w=14u l=14u
+xcbd2 bd2 GND cap_cmim w=14u l=14u
 xmsh2 bs2 RSELB VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmsl2 bs2 RSEL VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmdl2 bd2 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
@@ -70,8 +70,8 @@ xqd31 dump bd3 e3 GND npn13G2 Nx=1
 xqd32 dump bd3 e3 GND npn13G2 Nx=1
 xqd33 dump bd3 e3 GND npn13G2 Nx=1
 xqd34 dump bd3 e3 GND npn13G2 Nx=1
-xcbs3 bs3 GND cap_cmim w=20u l=20u
-xcbd3 bd3 GND cap_cmim w=20u l=20u
+xcbs3 bs3 GND cap_cmim w=14u l=14u
+xcbd3 bd3 GND cap_cmim w=14u l=14u
 xmsh3 bs3 RSELB VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmsl3 bs3 RSEL VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmdl3 bd3 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
@@ -87,8 +87,8 @@ xqd41 dump bd4 e4 GND npn13G2 Nx=1
 xqd42 dump bd4 e4 GND npn13G2 Nx=1
 xqd43 dump bd4 e4 GND npn13G2 Nx=1
 xqd44 dump bd4 e4 GND npn13G2 Nx=1
-xcbs4 bs4 GND cap_cmim w=20u l=20u
-xcbd4 bd4 GND cap_cmim w=20u l=20u
+xcbs4 bs4 GND cap_cmim w=14u l=14u
+xcbd4 bd4 GND cap_cmim w=14u l=14u
 xmsh4 bs4 GND VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmsl4 bs4 VCC VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmdl4 bd4 GND VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
@@ -104,8 +104,8 @@ xqd51 dump bd5 e5 GND npn13G2 Nx=1
 xqd52 dump bd5 e5 GND npn13G2 Nx=1
 xqd53 dump bd5 e5 GND npn13G2 Nx=1
 xqd54 dump bd5 e5 GND npn13G2 Nx=1
-xcbs5 bs5 GND cap_cmim w=20u l=20u
-xcbd5 bd5 GND cap_cmim w=20u l=20u
+xcbs5 bs5 GND cap_cmim w=14u l=14u
+xcbd5 bd5 GND cap_cmim w=14u l=14u
 xmsh5 bs5 GND VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmsl5 bs5 VCC VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmdl5 bd5 GND VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
@@ -121,8 +121,8 @@ xqd61 dump bd6 e6 GND npn13G2 Nx=1
 xqd62 dump bd6 e6 GND npn13G2 Nx=1
 xqd63 dump bd6 e6 GND npn13G2 Nx=1
 xqd64 dump bd6 e6 GND npn13G2 Nx=1
-xcbs6 bs6 GND cap_cmim w=20u l=20u
-xcbd6 bd6 GND cap_cmim w=20u l=20u
+xcbs6 bs6 GND cap_cmim w=14u l=14u
+xcbd6 bd6 GND cap_cmim w=14u l=14u
 xmsh6 bs6 RSELB VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmsl6 bs6 RSEL VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmdl6 bd6 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
@@ -138,8 +138,8 @@ xqd71 dump bd7 e7 GND npn13G2 Nx=1
 xqd72 dump bd7 e7 GND npn13G2 Nx=1
 xqd73 dump bd7 e7 GND npn13G2 Nx=1
 xqd74 dump bd7 e7 GND npn13G2 Nx=1
-xcbs7 bs7 GND cap_cmim w=20u l=20u
-xcbd7 bd7 GND cap_cmim w=20u l=20u
+xcbs7 bs7 GND cap_cmim w=14u l=14u
+xcbd7 bd7 GND cap_cmim w=14u l=14u
 xmsh7 bs7 RSELB VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmsl7 bs7 RSEL VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmdl7 bd7 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
@@ -155,8 +155,8 @@ xqd81 dump bd8 e8 GND npn13G2 Nx=1
 xqd82 dump bd8 e8 GND npn13G2 Nx=1
 xqd83 dump bd8 e8 GND npn13G2 Nx=1
 xqd84 dump bd8 e8 GND npn13G2 Nx=1
-xcbs8 bs8 GND cap_cmim w=20u l=20u
-xcbd8 bd8 GND cap_cmim w=20u l=20u
+xcbs8 bs8 GND cap_cmim w=14u l=14u
+xcbd8 bd8 GND cap_cmim w=14u l=14u
 xmsh8 bs8 RSELB VHI VHI sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmsl8 bs8 RSEL VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u
 xmdl8 bd8 RSELB VLO VLO sg13_hv_pmos w=30u l=0.45u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u

@@ -22,6 +22,7 @@ COLUMN = 6.7                # npn13G2 Nx=1 cells abut at their substrate rings
 GAP = 6.0                   # between pairs: emitter drop, base spines, cap pins
 PITCH = 4 * COLUMN + GAP
 ROLES = "sdds"              # signal and dump columns of a pair, common centroid
+CB_SIDE = "14u"             # base capacitor, about 300 fF
 Y_ROW_A, Y_ROW_B = 3.78, -3.78  # the two rows abut at their substrate rings as well
 JOIN = Y_ROW_A - 1.01       # collector strips face each other across the channel
 BASE = Y_ROW_A + 1.26       # outer edge of the base strips
@@ -221,12 +222,12 @@ def draw(drawing):
         d.label("Metal3", "bd" + name, last - COLUMN, 11.3)
 
         # base capacitors above the row, each pinned to its spine
-        d.device("cb", "cmim", {"w": "20u", "l": "20u"}, x0 + 3.4, 13.2)
-        d.device("cb", "cmim", {"w": "20u", "l": "20u"}, x0 + 3.4, 35.0)
+        d.device("cb", "cmim", {"w": CB_SIDE, "l": CB_SIDE}, x0 + 3.4, 13.2)
+        d.device("cb", "cmim", {"w": CB_SIDE, "l": CB_SIDE}, x0 + 3.4, 35.0)
         d.box("TopMetal1", spine_s - 1.1, 22.1, x0 + 4.5, 24.3)
         d.stack(spine_s - 0.5, 22.4, spine_s + 0.5, 24.0, "Metal4", "Metal5")
         d.top_pin(spine_s - 0.8, 22.4, spine_s + 0.8, 24.0)
-        d.box("TopMetal1", x0 + 22.3, 43.9, spine_d + 1.1, 46.1)
+        d.box("TopMetal1", x0 + 2.3 + float(CB_SIDE[:-1]), 43.9, spine_d + 1.1, 46.1)
         d.stack(spine_d - 0.5, 44.2, spine_d + 0.5, 45.8, "Metal4", "Metal5")
         d.top_pin(spine_d - 0.8, 44.2, spine_d + 0.8, 45.8)
 
