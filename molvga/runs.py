@@ -323,6 +323,16 @@ def mismatch(folder, config, bench, expected):
     lines += ["## Statistics of the samples that ran", ""]
     lines += markdown(["Figure", "Unit", "No mismatch", "Mean", "Sigma", "Least", "Greatest"], statistics) + [""]
 
+    summary = []
+    for row in rows:
+        values = np.array([run.figures[row.figure] for _, run in ran])
+        outside = sum(row.misses(value) for value in values)
+        least, greatest = (values.min(), values.max()) if len(values) else (np.nan, np.nan)
+        summary.append([row.name + (" (stretch)" if row.stretch else ""), row.limit(), outside, number(least),
+                        number(greatest)])
+    lines += ["## Rows over the samples that ran", ""]
+    lines += markdown(["Row", "Limit", "Samples outside", "Least", "Greatest"], summary) + [""]
+
     for stretch, title in ((False, "Samples outside a limit"), (True, "Samples outside a stretch limit")):
         misses = [[sample, row.name, number(run.figures[row.figure]), row.limit()]
                   for sample, run in ran for row in rows if row.stretch == stretch and row.misses(run.figures[row.figure])]

@@ -192,6 +192,9 @@ def test_mismatch_statistics_and_misses(tmp_path, low_first):
     assert f"| {gain_sample} | gain | 13 | at least 14 dB |" in misses
     assert f"| {step_sample} | step | 12.7 | at least 11.4 and at most 12.6 dB |" in misses
     assert misses.count("| step |") == 1
+    assert "| gain | at least 14 dB | 1 | 13 | 19 |" in text
+    assert "| step | at least 11.4 and at most 12.6 dB | 1 | 11.9 | 12.7 |" in text
+    assert "| s11 (stretch) | at most -10 dB | 0 | -12 | -12 |" in text
     assert "Samples outside a stretch limit\n\nNone." in text
     assert "## Failed runs\n\nNone." in text
 
