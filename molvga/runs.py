@@ -13,7 +13,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s|$)")  # meas lines go on
 RUN_ERROR = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted")
 RESULT_LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
-PRINTED_FIGURE = re.compile(r"^[A-Za-z_]\w*=\S+$")
+PRINTED_FIGURE = re.compile(r"^[A-Za-z_]\w*=(\S+|\S+\.\.\S+\(sigma \S+\))$")  # a sampled figure gives its spread
 SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
 CIRCUIT_PATHS = ["ip", "models", "benches", "signoff"]
 

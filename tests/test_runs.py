@@ -80,6 +80,10 @@ def test_failed_runs(output, status, reason):
 def test_long_figure_lines_are_read():
     output = "range tt: rsel_off_a=1.4021e-10, rselb_off_a=2.5, vcc_off=2.5 and 8 more\n"
     assert runs.judge_sim(output, 0, table()).failures == []
+    output = "sparam tt mismatch: dump_ripple=0.018456..0.019267(sigma 0.000197), step_db=12.076..12.348(sigma 0.0674)\n"
+    assert runs.judge_sim(output, 0, table()).failures == []
+    output = "sparam tt mismatch: step_db=12.076..12.348(sigma 0.0674), Error: timestep too small\n"
+    assert len(runs.judge_sim(output, 1, table()).failures) == 1
 
 
 def test_missing_table_fails():
