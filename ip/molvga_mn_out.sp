@@ -1,7 +1,8 @@
 .subckt molvga_mn_out IN RFOUT VCC GND
 xrfeed VCC vs GND rsil w=50u l=11.8u                     ; 1.8 ohm, 0.5 mA/um at 24 mA
 xcbypass vs GND cap_cmim w=45u l=45u                    ; 3 pF local bypass at the coil end
-xlload IN vs coil l=60p                                 ; resonates the pair collectors and the drawn OUT node near 60 GHz
+lload IN load_loss 60p                                  ; resonates the pair collectors and the drawn OUT node near 60 GHz
+rload load_loss vs {6.283185*60e9*60e-12/15}            ; coil loss, Q of 15 at 60 GHz
 xcseries IN RFOUT cap_cmim w=44.7u l=44.7u              ; 3 pF DC block
 
 * PIN DECOUPLING
