@@ -10,11 +10,13 @@ iref supply iref_dut pwl(0 0 100n 0 1.1u 100u)
 iref_compliance supply iref_compliance pwl(0 0 100n 0 1.1u 100u)
 
 * CELL WITH STAGE LOADS
-xdut iref_dut vcc_dut 0 ib_in_dut ib_out_dut vcb1 vhi vlo molvga_bias
+xdut iref_dut vcc_dut 0 ib_in_dut ib_out_dut ib_out_sense vcb1 vhi vlo molvga_bias
 vib_in ib_in_dut ib_in_reference 0
-xq_reference_in ib_in_reference ib_in_reference 0 0 npn13G2 Nx=1
+xq_reference_in1 ib_in_reference ib_in_reference 0 0 npn13G2 Nx=1
+xq_reference_in2 ib_in_reference ib_in_reference 0 0 npn13G2 Nx=1
 vib_out ib_out_dut ib_out_reference 0
-xq_reference_out ib_out_reference ib_out_reference 0 0 npn13G2 Nx=1
+xq_reference_out1 ib_out_reference ib_out_reference 0 0 npn13G2 Nx=1
+xq_reference_out2 ib_out_reference ib_out_reference 0 0 npn13G2 Nx=1
 
 * Rail loads step at 7.5 us to give the DC output resistance
 ihi vhi 0 pwl(0 150u 7.5u 150u 7.51u 0)
@@ -27,18 +29,18 @@ xq_emitter vcc vhi_copy emitter_node 0 npn13G2 Nx=1
 iemitter emitter_node 0 0.75m
 
 * COMPLIANCE
-xcompliance iref_compliance vcc_compliance 0 ib_in_compliance ib_out_compliance vcb1_compliance vhi_compliance vlo_compliance molvga_bias
-vcompliance_in ib_in_compliance 0 pwl(0 0.8 6u 0.8 6.05u 1.3 8u 1.3 8.05u 1.8)
-vcompliance_out ib_out_compliance 0 pwl(0 0.8 6u 0.8 6.05u 1.3 8u 1.3 8.05u 1.8)
+xcompliance iref_compliance vcc_compliance 0 ib_in_compliance ib_out_compliance ib_out_sense_compliance vcb1_compliance vhi_compliance vlo_compliance molvga_bias
+vcompliance_in ib_in_compliance 0 pwl(0 1.3 6u 1.3 6.05u 1.8 8u 1.8 8.05u {vdd-0.35})
+vcompliance_out ib_out_compliance 0 pwl(0 1.3 6u 1.3 6.05u 1.8 8u 1.8 8.05u {vdd-0.35})
 
 .control
 save v(vcc_dut) v(iref_dut) v(vhi) v(vlo) v(vcb1) v(emitter_node) i(vicc) i(vib_in) i(vib_out) i(vcompliance_in) i(vcompliance_out)
-+ v(xdut.master_collector) v(xdut.master_emitter) v(xdut.source_collector) v(xdut.source_reference_emitter)
++ v(xdut.master_collector) v(xdut.master_base) v(xdut.master_emitter1) v(xdut.source_collector) v(xdut.source_emitter1)
 + v(xdut.high_replica) v(xdut.sink_high_emitter) v(xdut.cascode_replica) v(xdut.sink_cascode_emitter)
 + v(xdut.low_replica) v(xdut.sink_low_emitter) v(xdut.low_collector)
 tran 2n 10u
 
-* LOADED, 0.8 V COMPLIANCE
+* LOADED, 1.3 V COMPLIANCE
 meas tran vcc_loaded avg v(vcc_dut) from=5u to=6u
 meas tran iref_loaded avg v(iref_dut) from=5u to=6u
 meas tran vhi_loaded avg v(vhi) from=5u to=6u
@@ -51,11 +53,11 @@ meas tran ib_out_loaded avg i(vib_out) from=5u to=6u
 meas tran in_low avg i(vcompliance_in) from=5u to=6u
 meas tran out_low avg i(vcompliance_out) from=5u to=6u
 
-* 1.3 V COMPLIANCE
+* 1.8 V COMPLIANCE
 meas tran in_middle avg i(vcompliance_in) from=7u to=8u
 meas tran out_middle avg i(vcompliance_out) from=7u to=8u
 
-* UNLOADED, 1.8 V COMPLIANCE
+* UNLOADED, COMPLIANCE 0.35 V BELOW VCC
 meas tran vhi_unloaded avg v(vhi) from=9u to=10u
 meas tran vlo_unloaded avg v(vlo) from=9u to=10u
 meas tran vcb1_unloaded avg v(vcb1) from=9u to=10u
@@ -63,8 +65,8 @@ meas tran in_high avg i(vcompliance_in) from=9u to=10u
 meas tran out_high avg i(vcompliance_out) from=9u to=10u
 
 * HBT COLLECTOR-EMITTER VOLTAGES
-let vce_master = v(xdut.master_collector) - v(xdut.master_emitter)
-let vce_source = v(xdut.source_collector) - v(xdut.source_reference_emitter)
+let vce_master = v(xdut.master_collector) - v(xdut.master_emitter1)
+let vce_source = v(xdut.source_collector) - v(xdut.source_emitter1)
 let vce_sink_high = v(xdut.high_replica) - v(xdut.sink_high_emitter)
 let vce_sink_cascode = v(xdut.cascode_replica) - v(xdut.sink_cascode_emitter)
 let vce_sink_low = v(xdut.low_replica) - v(xdut.sink_low_emitter)
@@ -108,8 +110,14 @@ let vhi_load_mv = (vhi_unloaded - vhi_loaded)*1e3
 let rout_vhi_ohm = (vhi_unloaded - vhi_loaded)/150u
 let rout_vcb1_ohm = (vcb1_unloaded - vcb1_loaded)/60u
 let rout_vlo_ohm = (vlo_loaded - vlo_unloaded)/20u
+* IB at each compliance voltage against IB at 1.3 V
 compose compliance values in_low in_middle in_high out_low out_middle out_high
-let ib_compliance_pct = 100*vecmax(abs(compliance/1m - 1))
+compose compliance_in values in_low in_middle in_high
+compose compliance_out values out_low out_middle out_high
+let ib_compliance_pct = 100*vecmax(abs(compliance_in/in_low - 1))
+if vecmax(abs(compliance_out/out_low - 1)) > ib_compliance_pct/100
+  let ib_compliance_pct = 100*vecmax(abs(compliance_out/out_low - 1))
+end
 let ib_min_ma = vecmin(compliance)*1e3
 let ib_max_ma = vecmax(compliance)*1e3
 print ib_in_ma ib_out_ma vhi_v vlo_v vcb1_v vhi_minus_vlo_v emitter_node_v emitter_node_ratio emitter_node_error_mv
