@@ -31,6 +31,7 @@ xm_pull_up shift_b GND VCC VCC sg13_hv_pmos w=0.45u l=20u ng=1 as=0.153p ad=0.15
 * high and VDDD is absent, so an absent VDDD also clamps both shifter nodes to the low range.
 xm_absent_up vddd_absent GND VCC VCC sg13_hv_pmos w=0.45u l=40u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u       ; about 0.5 uA, the only static current with VDDD up
 xm_absent_down vddd_absent VDDD GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; wins from about 0.6 V of VDDD
+xc_absent vddd_absent VCC cap_cmim w=8.1u l=8.1u                                                                    ; 100 fF, follows the VCC ramp so the clamps act from power-up
 xm_present_up vddd_present vddd_absent VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_present_down vddd_present vddd_absent GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_clamp shift vddd_absent GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
