@@ -5,14 +5,20 @@ from pathlib import Path
 
 import numpy as np
 
-from molvga.rf import RawError, bare_name, read_raw, vector
+from molvga.rf import RawError, bare_name, ce_devices, read_raw, subcircuit_instances, vector
 
 TONE = 60e9
 RAW = "function.raw"
+OPERATING_POINT = "function_op.raw"
+NETLIST = "cells.spice"
+OUTPUT_STAGE = ("molvga_out", "xdut.xout")
 PAIRS = 8
-REQUIRED = ("time", "rfout", "i(vsupply)", "i(vlogic)", "vcc_pad", "vddd_pad",
+REQUIRED = ("time", "rfout", "range", "i(vsupply)", "i(vlogic)", "vcc_pad", "vddd_pad",
             "xdut.vhi", "xdut.vlo", "xdut.vcb1", "xdut.xout.e1", "xdut.xin.cc", "vce_ce_out", "vce_ce_in",
             *(f"base_{side}{pair}" for side in ("signal", "dump") for pair in range(1, PAIRS + 1)))
+SETTLE_DB = 0.1
+SETTLE_DEG = 1.0
+CARRYING = 0.1  # a device carries current above this fraction of its highest settled current
 
 
 # WAVEFORMS
@@ -25,7 +31,13 @@ def load(path):
     plot = plots[0]
     for name in REQUIRED:
         vector(plot, name)
-    waves = {bare_name(name): np.real(values) for name, values in plot.vectors.items()}
+    # ngspice writes a vector made from device currents as i(NAME)
+    waves = {}
+    for name, values in plot.vectors.items():
+        name = bare_name(name)
+        if name.startswith("i(ic_") and name.endswith(")"):
+            name = name[2:-1]
+        waves[name] = np.real(values)
     time = waves["time"]
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise RawError(f"{path}: time does not rise")
@@ -49,13 +61,17 @@ def mean(time, values, window):
     return float(np.mean(np.interp(grid, time, values)[:-1]))
 
 
-def amplitude(time, values, window, frequency=TONE):
-    """Peak amplitude of the tone in values, from a Fourier integral over whole periods."""
+def phasor(time, values, window, frequency=TONE, points=4000):
+    """Complex amplitude of the tone in values, from a Fourier integral over whole periods."""
     start, end = window
-    grid = np.linspace(start, end, 4001)
-    samples = np.interp(grid, time, values)[:-1]
-    phasor = 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid[:-1]))
-    return float(abs(phasor))
+    grid = np.linspace(start, end, points + 1)[:-1]
+    samples = np.interp(grid, time, values)
+    return complex(2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid)))
+
+
+def amplitude(time, values, window, frequency=TONE):
+    """Peak amplitude of the tone in values."""
+    return abs(phasor(time, values, window, frequency))
 
 
 def gain_db(time, output, window, source_amplitude):
@@ -63,12 +79,106 @@ def gain_db(time, output, window, source_amplitude):
     return 20 * np.log10(2 * amplitude(time, output, window) / source_amplitude)
 
 
+# RANGE EDGES
+
+def edges(time, values):
+    """Times and directions (+1 rising, -1 falling) where values cross half their highest level."""
+    half = 0.5 * np.max(values)
+    above = values > half
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (half - values[index]) / (values[index + 1] - values[index])
+        found.append((float(time[index] + fraction * (time[index + 1] - time[index])), 1 if above[index + 1] else -1))
+    return found
+
+
+def settling(time, output, edge, span, reference, frequency=TONE):
+    """Time from the edge until the tone stays within SETTLE_DB and SETTLE_DEG of the reference phasor.
+
+    The tone is read one period at a time over span after the edge. A figure is only given when the
+    last periods of the span are inside both tolerances, so a tone still moving at the end fails.
+    """
+    period = 1 / frequency
+    count = int(round(span / period))
+    if edge + count * period > time[-1]:
+        raise RawError(f"settling span after the edge at {edge:.4g} s runs past the end of the run")
+    gain_error = np.empty(count)
+    phase_error = np.empty(count)
+    for k in range(count):
+        start = edge + k * period
+        value = phasor(time, output, (start, start + period), frequency, points=200)
+        if value == 0:
+            raise RawError(f"no tone {start:.4g} s after a RANGE edge")
+        ratio = value / reference
+        gain_error[k] = 20 * np.log10(abs(ratio))
+        phase_error[k] = np.degrees(np.angle(ratio))
+
+    found = {}
+    for name, error, tolerance in (("gain", gain_error, SETTLE_DB), ("phase", phase_error, SETTLE_DEG)):
+        outside = np.flatnonzero(np.abs(error) > tolerance)
+        if len(outside) and outside[-1] >= count - 2:
+            raise RawError(f"{name} has not settled {span:.3g} s after the RANGE edge at {edge:.4g} s")
+        found[name] = (outside[-1] + 1) * period if len(outside) else 0.0
+    return found
+
+
+def power_up_vce(time, waves, end, settled):
+    """Highest Vce of any device while it carries more than CARRYING of its settled current, before end.
+
+    settled maps each device to its highest mean collector current over the settled windows.
+    Returns the Vce, the device and the time.
+    """
+    inside = time <= end
+    worst = (-np.inf, None, None)
+    for name, current in settled.items():
+        if current <= 0:
+            raise RawError(f"{name} carries no current in any settled window")
+        carrying = inside & (waves[f"ic_{name}"] > CARRYING * current)
+        if np.any(carrying):
+            index = np.flatnonzero(carrying)[np.argmax(waves[f"vce_{name}"][carrying])]
+            if waves[f"vce_{name}"][index] > worst[0]:
+                worst = (float(waves[f"vce_{name}"][index]), name, float(time[index]))
+    if worst[1] is None:
+        raise RawError("no device carries current during power-up")
+    return worst
+
+
+def heating(folder):
+    """Mean junction temperature rise (K) of the output CE devices and of their mirror reference.
+
+    Extraction renumbers the devices of the drawn output stage, so they are found by their ports in
+    the run's netlist, and their thermal nodes are read from the operating point, which keeps every node.
+    """
+    folder = Path(folder)
+    plots = [plot for plot in read_raw(folder / OPERATING_POINT) if plot.name.lower() == "operating point"]
+    if len(plots) != 1:
+        raise RawError(f"{folder / OPERATING_POINT}: {len(plots)} operating points, not one")
+    try:
+        netlist = (folder / NETLIST).read_text()
+    except OSError as error:
+        raise RawError(f"{folder / NETLIST}: {error.strerror}") from None
+    cell, path = OUTPUT_STAGE
+    references = [name for name, nodes, model in subcircuit_instances(netlist, cell)
+                  if model == "npn13g2" and nodes[:1] == ["refc"]]
+    if not references:
+        raise RawError(f"{cell} has no npn13G2 with its collector on refc")
+
+    def rise(devices):
+        values = [np.real(vector(plots[0], f"{path}.{device}.t")) for device in devices]
+        if any(len(value) != 1 or not np.isfinite(value[0]) for value in values):
+            raise RawError(f"{folder / OPERATING_POINT}: a thermal node is not one finite value")
+        return float(np.mean([value[0] for value in values]))
+
+    return {"heating_ce_out_k": rise(ce_devices(netlist, cell)), "heating_ref_out_k": rise(references)}
+
+
 # FIGURES
 
-def figures(folder, off, high, low, periods, source_amplitude):
+def figures(folder, off, high, low, again, periods, source_amplitude, span):
     plot, waves = load(Path(folder) / RAW)
     time = waves["time"]
-    windows = {name: period_window(time, start, periods) for name, start in (("off", off), ("high", high), ("low", low))}
+    starts = (("off", off), ("high", high), ("low", low), ("again", again))
+    windows = {name: period_window(time, start, periods) for name, start in starts}
 
     def wave(name):
         return np.real(vector(plot, name))
@@ -85,6 +195,9 @@ def figures(folder, off, high, low, periods, source_amplitude):
     collector_emitter = {name[4:]: values for name, values in waves.items() if name.startswith("vce_")}
     if not collector_emitter:
         raise RawError("no vce_* vectors in the run")
+    unpaired = sorted(name for name in collector_emitter if f"ic_{name}" not in waves)
+    if unpaired:
+        raise RawError(f"no collector current for {', '.join(unpaired)}")
     vce = {name: max(mean(time, values, windows[window]) for window in ("high", "low"))
            for name, values in collector_emitter.items()}
     found["vce_max_v"] = max(vce.values())
@@ -103,7 +216,32 @@ def figures(folder, off, high, low, periods, source_amplitude):
     vhi, vlo = (mean(time, wave(f"xdut.{rail}"), windows["off"]) for rail in ("vhi", "vlo"))
     errors = [min(abs(level - vhi), abs(level - vlo)) for level in (mean(time, values, windows["off"]) for values in bases.values())]
     found["base_error_off_mv"] = 1e3 * max(errors)
-    return found, vce
+
+    # range edges
+    changes = [(moment, direction) for moment, direction in edges(time, wave("range")) if moment > off]
+    if sorted(direction for _, direction in changes) != [-1, 1]:
+        raise RawError(f"{len(changes)} RANGE edges after VDDD is applied, not one falling and one rising")
+    output = wave("rfout")
+    gap = wave("xdut.vhi") - wave("xdut.vlo")
+    for moment, direction in changes:
+        name, target = ("fall", "low") if direction < 0 else ("rise", "again")
+        if not moment + span <= windows[target][0]:
+            raise RawError(f"the {name} settling span overlaps the {target} window")
+        settled = settling(time, output, moment, span, phasor(time, output, windows[target]))
+        found[f"settle_gain_{name}_ns"] = 1e9 * settled["gain"]
+        found[f"settle_phase_{name}_ns"] = 1e9 * settled["phase"]
+        during = (time >= moment) & (time <= moment + span)
+        found[f"rail_gap_{name}_mv"] = 1e3 * float(np.min(gap[during]))
+    for quantity in ("gain", "phase"):
+        found[f"settle_{quantity}_ns"] = max(found[f"settle_{quantity}_{name}_ns"] for name in ("fall", "rise"))
+
+    # power-up
+    settled = {name: max(mean(time, waves[f"ic_{name}"], windows[window]) for window in ("off", "high", "low"))
+               for name in collector_emitter}
+    found["power_up_vce_v"], device, moment = power_up_vce(time, waves, windows["off"][0], settled)
+
+    found.update(heating(folder))
+    return found, vce, (device, moment)
 
 
 # COMMAND LINE
@@ -114,6 +252,8 @@ def main(argv=None):
     parser.add_argument("--off", type=float, required=True, help="start of the window with VDDD absent, s")
     parser.add_argument("--high", type=float, required=True, help="start of the high-range window, s")
     parser.add_argument("--low", type=float, required=True, help="start of the low-range window, s")
+    parser.add_argument("--again", type=float, required=True, help="start of the window back in the high range, s")
+    parser.add_argument("--settle", type=float, required=True, help="span read after each RANGE edge, s")
     parser.add_argument("--periods", type=int, default=30, help="window length in periods of the tone")
     parser.add_argument("--source", type=float, required=True, help="open-circuit tone amplitude, V")
     options = parser.parse_args(argv)
@@ -122,7 +262,8 @@ def main(argv=None):
         return 2
 
     try:
-        found, vce = figures(options.dir, options.off, options.high, options.low, options.periods, options.source)
+        found, vce, (device, moment) = figures(options.dir, options.off, options.high, options.low, options.again,
+                                               options.periods, options.source, options.settle)
     except RawError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -134,6 +275,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     worst = max(vce, key=vce.get)
     print(f"# highest Vce: {worst} at {vce[worst]:.4f} V")
+    print(f"# highest Vce while carrying current at power-up: {device} at {1e9 * moment:.1f} ns")
     return 0
 
 
