@@ -21,7 +21,7 @@ SELFHEATING_NOTE := ce_out_ma and ce_in_ma are the summed collector currents of 
 # Every bench runs, and each keeps its command, output and exit status beside its folder.
 # signoff sim exits 1 for a missed row as well as for a failed run, so molvga.runs tells them
 # apart and exits non-zero only for a failed run.
-results:
+results: layout
 	@mkdir -p build/results
 	@for bench in $(BENCHES); do \
 	  run="signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS) --out build/results/$$bench"; \
@@ -39,7 +39,7 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
@@ -47,7 +47,7 @@ check: test signoff
 # RECORDED OUTSIDE CI
 # A record replaces the one in doc/runs/ whenever it could be written, failed runs included,
 # and make then exits non-zero if any run failed.
-mismatch:
+mismatch: layout
 	@mkdir -p build/runs doc/runs
 	@run="signoff sim $(CONFIG) sparam --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/runs/mismatch"; \
 	  $(PYTHON) -m molvga.runs revision | tee build/runs/mismatch.revision; \
@@ -58,7 +58,7 @@ mismatch:
 	  if [ $$status -le 1 ]; then cp build/runs/mismatch.txt doc/runs/mismatch.txt; cat doc/runs/mismatch.txt; fi; \
 	  exit $$status
 
-crossings:
+crossings: layout
 	@mkdir -p build/runs/crossings doc/runs
 	@for corner in $(CROSSINGS); do \
 	  run="signoff sim $(RUNS_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out build/runs/crossings/$$corner"; \
@@ -72,7 +72,7 @@ crossings:
 	  if [ $$status -le 1 ]; then cp build/runs/crossings.txt doc/runs/crossings.txt; cat doc/runs/crossings.txt; fi; \
 	  exit $$status
 
-admittance:
+admittance: layout
 	@mkdir -p build/runs doc/runs
 	@run="signoff sim $(RUNS_CONFIG) admittance --corner tt -j $(JOBS) --out build/runs/admittance"; \
 	  $(PYTHON) -m molvga.runs revision | tee build/runs/admittance.revision; \
@@ -84,7 +84,7 @@ admittance:
 	  if [ $$status -le 1 ]; then cp build/runs/admittance.txt doc/runs/admittance.txt; cat doc/runs/admittance.txt; fi; \
 	  exit $$status
 
-selfheating:
+selfheating: layout
 	@mkdir -p build/runs doc/runs
 	@run="signoff sim $(RUNS_CONFIG) selfheating --corner tt --at temp=$(TEMPERATURES) -j $(JOBS) --out build/runs/selfheating"; \
 	  $(PYTHON) -m molvga.runs revision | tee build/runs/selfheating.revision; \
