@@ -7,7 +7,10 @@ molvga admittance: admittance looking into OUT of molvga_out in both ranges at 6
 vsupply vcc_pad 0 {vdd}
 lbond_vcc vcc_pad vcc 0.5n
 rbond_vcc vcc vcc_cell 0.2
+* 100 uA from a source with 1 Mohm of output resistance, as a reference mirror has. An ideal source
+* leaves IREF with no DC path but the helper loop, and the operating point can fail to converge.
 iref vcc_pad iref 100u
+riref vcc_pad iref 1meg
 
 * RAILS AND CURRENT FROM THE BIAS CELL
 xbias iref vcc_cell 0 ib_in ib_out ib_out_sense vcb1 vhi vlo molvga_bias

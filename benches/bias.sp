@@ -6,8 +6,12 @@ lwire supply wire 0.5n
 rwire wire vcc 0.2
 vicc vcc vcc_dut 0
 vicc_compliance vcc vcc_compliance 0
+* 100 uA from a source with 1 Mohm of output resistance, as a reference mirror has. An ideal source
+* leaves IREF with no DC path but the helper loop, and the operating point can fail to converge.
 iref supply iref_dut pwl(0 0 100n 0 1.1u 100u)
+riref supply iref_dut 1meg
 iref_compliance supply iref_compliance pwl(0 0 100n 0 1.1u 100u)
+riref_compliance supply iref_compliance 1meg
 
 * CELL WITH STAGE LOADS
 xdut iref_dut vcc_dut 0 ib_in_dut ib_out_dut ib_out_sense vcb1 vhi vlo molvga_bias

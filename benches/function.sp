@@ -18,7 +18,10 @@ rbond_vcc vcc_wire vcc 0.2
 vlogic vddd_pad 0 dc {vddd} pwl(0 0 302n 0 302.2n {vddd})
 lbond_vddd vddd_pad vddd_wire 0.5n
 rbond_vddd vddd_wire vddd 0.2
+* 100 uA from a source with 1 Mohm of output resistance, as a reference mirror has. An ideal source
+* leaves IREF with no DC path but the helper loop, and the operating point can fail to converge.
 iref vcc_pad iref dc 100u pwl(0 0 10n 100u)
+riref vcc_pad iref 1meg
 
 * RANGE DRIVE
 * RANGE is high from the start, so the gating of the level shifter by VDDD is exercised. It falls at
