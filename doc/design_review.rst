@@ -106,3 +106,155 @@ Second set of cases
      - The model will fit both stages at each corner with their real source and load, and
        cascade them.
      - Not built: listed in the pending list as ``model_op1db_both_stages``.
+
+Review of the first whole circuit
+---------------------------------
+
+The first landing was run on draws and points that no bench used (100 fresh mismatch seeds at tt,
+six extra PVT points), its S-parameter figures were recomputed independently, and its waveforms
+were read at a RANGE edge and at power-up. The cases below came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - One of 100 draws at tt, ff at 2.375 V and 85 C with VDDD at 1.14 V, and ss MOS with bcs
+       passives at 85 C found no operating point ("timestep too small" at the bias master).
+     - serious
+     - The IREF pin had no DC path except through the master's helper loop, and every bench fed
+       it from an ideal current source. The benches now feed 100 uA from a source with 1 Mohm
+       of output resistance, as a reference mirror has. The bias cell also gained weak bleeds on
+       IB_IN and IB_OUT so that neither node is held only by its stage loop.
+     - ``make mismatch`` (300 draws) and ``make crossings`` (records in ``doc/runs/``)
+   * - 2
+     - A single Nx=1 reference per stage mirror gave the CE currents about 10% sigma, a gain
+       sigma of 0.41 dB and S11 misses in 31 of 99 draws.
+     - serious
+     - Each stage reference is two separate Nx=1 draws, and the CE bases are fed through a
+       base ballast (1.3 kohm and 4.3 kohm) with the reference ballast scaled by the current
+       ratio. The bias master and source reference are each four ballasted draws, which takes
+       the common IB spread from 3.4% to 1.0%.
+     - ``make mismatch`` prints both CE currents with their sigma
+   * - 3
+     - molvga_out held loop probes, branch inductors and wire-load capacitors, which LVS refuses
+       and extraction cannot give.
+     - serious
+     - The drawn cell holds kit devices only. The helper gate is its own port (IB_SENSE), and the
+       output loop's probe sits in the undrawn bias cell. The branch rows stand in the pending
+       list with a 'tool:' reason, and the layout script exits non-zero unless all eight
+       collector-tree branches are drawn with the same length and widths (134.8 um each).
+     - ``lvs`` in ``signoff/molvga_out.toml``; ``bias_pm`` on the extracted core; ``make layout``
+   * - 4
+     - The output node joins 32 collectors, so the 20 fF estimate was low. The first drawing
+       put 104 fF on OUT, 2 fF a pair of it onto the emitter nodes. The step rose to 12.6 dB at
+       ff_cold, the gain fell to 14.8 dB and the upper band edge to 60 GHz at ss_hot.
+     - serious
+     - OUT was redrawn on one TopMetal1 strap with grounded Metal4 over the emitter rows (55 fF
+       in all, 1 fF a pair to the emitters). The steering base capacitors went from 600 to
+       300 fF and the output coil from 80 to 60 pH, tuned on the extracted core.
+     - Every row of ``signoff/molvga.toml`` on the extracted core; row ``step`` of
+       ``signoff/molvga_out.toml``
+   * - 5
+     - At a RANGE edge VHI minus VLO fell to 77 mV and the output took 8 ns to settle to
+       0.1 dB. At power-up the steering devices carried current at 1.75 to 1.83 V of Vce.
+     - minor
+     - VHI pull-up 800 ohm with a wider follower. Rail compensation split between GND and VCC,
+       so the rails come up with VCC before the stage currents. The edge settles in about
+       3 ns. The power-up Vce is still above 1.6 V for a few ns (the bias source reference
+       while the IB gate node slews, and the steering devices at the end of the VCC ramp).
+     - Own rows ``range_settle_gain`` and ``range_settle_phase``; stretch row ``power_up_vce``
+   * - 6
+     - dump_ripple was given a limit of 0.05 that no row held.
+     - minor
+     - Own row ``dump_ripple``.
+     - ``sparam`` at every corner
+   * - 7
+     - After a failed analysis the deck wrote the previous plot again, and the post script
+       turned a copy of the high range into low-range figures.
+     - minor
+     - ``molvga/rf.py`` refuses any two sparam runs that hold the same sweep.
+     - ``tests/test_rf.py`` with the decks ``tests/cases/stale_low.cir`` and
+       ``tests/cases/stale_port.cir``
+   * - 8
+     - Every log printed a coil redefinition, a NaN in the temperature limiter and rsil vmax
+       warnings.
+     - minor
+     - The coils are written in each match cell, so nothing is defined twice. The vmax warnings
+       come from unconverged Newton iterations (the r3_cmc default vmax is 9.9e9 V) and no rsil
+       is near its limits at the settled point. The NaN comes from the VBIC temperature limiter
+       of self-heated devices in the first iterations. Its effect is not traced further.
+     - ``function`` prints the output CE junction rise (own row ``self_heating``)
+   * - 9
+     - ``make`` in a fresh clone stopped at the function bench, because ``signoff sim`` judged a
+       figure in mV as lacking its prefix.
+     - serious
+     - The figure is in the bench's ``as_printed``. ``make`` runs every bench, prints every
+       table and fails only for a failed run.
+     - ``make`` in a fresh clone
+
+Review of the changed plan
+--------------------------
+
+The changes made while drawing the output stage (the IB_SENSE port and its probe, two-draw
+references with base ballast, the four-draw bias master, 300 fF steering bases, two dump plates,
+the 60 pH output coil, coils written in the match cells, the branch rows in the pending list and
+the half-degeneration fault in the layout) were reviewed once more, by hand calculation from the
+kit's model files, against the specification and a written summary of the changes. Nothing was
+simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - An npn beta helper for the bias master with only base current in its emitter, and a
+       source reference with no collector drop, would sit at 1.68 to 1.74 V of Vce at the fast
+       corners.
+     - serious
+     - None needed in the circuit as committed. The summary described an npn helper that was
+       tried and not kept. The master's helper is an sg13_hv nMOS, and the source reference has
+       a 6 kohm collector drop.
+     - Row ``vce_max``, whose list in ``benches/function.sp`` holds the master and the source
+       reference
+   * - 2
+     - With the base ballast, a mirror reference at twice its area moves the output CE current
+       only to 0.67 to 0.77 of nominal, so the planted fault aimed at the model's OP1dB may
+       pass when the stage is voltage limited.
+     - serious
+     - Not built yet. The pending row of the fault names the stronger slip the review proposes
+       (the IB_OUT source at half its width, which halves the CE current at every corner).
+     - Pending ``fault_mirror_area``
+   * - 3
+     - The 0 V and 0 A loop probe between IB_OUT and IB_OUT_SENSE is an ideal source between
+       two of the IP's blocks.
+     - minor
+     - Not fixed. The bias cell and molvga_in have held such probes for their own loops since
+       the first landing. They carry nothing in operation, and none is in the drawn core.
+       Moving every probe out needs a port per loop.
+     - Pending ``loop_probes``
+   * - 4
+     - Equal branch lengths and widths do not bound branch inductance if some branches
+       meander. 10 pH more on both fixed pairs adds about 3.3 deg of phase change.
+     - minor
+     - The tree is an H-tree: every branch is the same sequence of segments (4.5 x 12, 65.6 x 6,
+       6 x 6, 32.8 x 4, 5.5 x 4, 16.4 x 3 and 4 x 3 um), so the branches are equal by
+       construction apart from their mutual coupling. The branch rows stay pending with their
+       'tool:' reason.
+     - ``make layout`` prints every branch and exits non-zero if any differs
+
+Checked and found sound in that review: the 296 fF steering base capacitors and 10.8 pF of dump
+decoupling, the supply ripple with the 60 pH coil (0.033 against 0.05), the OUT node resonance
+near 62 GHz, the ballast drops over the beta range (205 to 1493), the VHI pull-up recharging a
+range edge in about 2 ns, the bleeds taking at most 1% of IB, the half-degeneration fault (step
+10.8 dB) and the RSEL/RSELB swap (about 7 dB of gain).
