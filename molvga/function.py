@@ -95,8 +95,9 @@ def edges(time, values):
 def settling(time, output, edge, span, reference, frequency=TONE):
     """Time from the edge until the tone stays within SETTLE_DB and SETTLE_DEG of the reference phasor.
 
-    The tone is read one period at a time over span after the edge. A figure is only given when the
-    last periods of the span are inside both tolerances, so a tone still moving at the end fails.
+    The tone is read one period at a time over span after the edge. A tone still outside a tolerance in
+    the last two periods of the span has not settled: its figure is the whole span, a lower bound,
+    listed in unsettled, so that its row misses rather than passes.
     """
     period = 1 / frequency
     count = int(round(span / period))
@@ -114,12 +115,15 @@ def settling(time, output, edge, span, reference, frequency=TONE):
         phase_error[k] = np.degrees(np.angle(ratio))
 
     found = {}
+    unsettled = []
     for name, error, tolerance in (("gain", gain_error, SETTLE_DB), ("phase", phase_error, SETTLE_DEG)):
         outside = np.flatnonzero(np.abs(error) > tolerance)
         if len(outside) and outside[-1] >= count - 2:
-            raise RawError(f"{name} has not settled {span:.3g} s after the RANGE edge at {edge:.4g} s")
-        found[name] = (outside[-1] + 1) * period if len(outside) else 0.0
-    return found
+            unsettled.append(name)
+            found[name] = count * period
+        else:
+            found[name] = (outside[-1] + 1) * period if len(outside) else 0.0
+    return found, unsettled
 
 
 def power_up_vce(time, waves, end, settled):
@@ -184,6 +188,7 @@ def figures(folder, off, high, low, again, periods, source_amplitude, span):
         return np.real(vector(plot, name))
 
     found = {}
+    notes = []
     for name in ("high", "low", "off"):
         found[f"gain_{name}_db"] = gain_db(time, wave("rfout"), windows[name], source_amplitude)
     found["step_db"] = found["gain_high_db"] - found["gain_low_db"]
@@ -227,9 +232,12 @@ def figures(folder, off, high, low, again, periods, source_amplitude, span):
         name, target = ("fall", "low") if direction < 0 else ("rise", "again")
         if not moment + span <= windows[target][0]:
             raise RawError(f"the {name} settling span overlaps the {target} window")
-        settled = settling(time, output, moment, span, phasor(time, output, windows[target]))
+        settled, unsettled = settling(time, output, moment, span, phasor(time, output, windows[target]))
         found[f"settle_gain_{name}_ns"] = 1e9 * settled["gain"]
         found[f"settle_phase_{name}_ns"] = 1e9 * settled["phase"]
+        for quantity in unsettled:
+            notes.append(f"{quantity} not settled {1e9 * span:.3g} ns after the RANGE {name}; "
+                         f"settle_{quantity}_{name}_ns is the span, a lower bound")
         during = (time >= moment) & (time <= moment + span)
         found[f"rail_gap_{name}_mv"] = 1e3 * float(np.min(gap[during]))
     for quantity in ("gain", "phase"):
@@ -241,7 +249,7 @@ def figures(folder, off, high, low, again, periods, source_amplitude, span):
     found["power_up_vce_v"], device, moment = power_up_vce(time, waves, windows["off"][0], settled)
 
     found.update(heating(folder))
-    return found, vce, (device, moment)
+    return found, vce, (device, moment), notes
 
 
 # COMMAND LINE
@@ -262,7 +270,7 @@ def main(argv=None):
         return 2
 
     try:
-        found, vce, (device, moment) = figures(options.dir, options.off, options.high, options.low, options.again,
+        found, vce, (device, moment), notes = figures(options.dir, options.off, options.high, options.low, options.again,
                                                options.periods, options.source, options.settle)
     except RawError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -276,6 +284,8 @@ def main(argv=None):
     worst = max(vce, key=vce.get)
     print(f"# highest Vce: {worst} at {vce[worst]:.4f} V")
     print(f"# highest Vce while carrying current at power-up: {device} at {1e9 * moment:.1f} ns")
+    for note in notes:
+        print(f"# {note}")
     return 0
 
 
