@@ -1,72 +1,112 @@
 Design notes
 ============
 
-The whole amplifier is on transistors and works at every corner on the schematic. The figures
-below come from the ``signoff run signoff/molvga.toml`` run of this revision, on the schematic
-(no layout is drawn yet). Values at tt are from the function bench, averaged over 30 whole
-periods of the 60 GHz tone in the high-range window.
+The whole amplifier is on transistors, and the output stage molvga_out is drawn
+(``layout/molvga_out.py``) and simulated from its extraction (capacitance only). The other cells
+are simulated from their schematics. Unless a note says otherwise, the figures below come from the
+``signoff run signoff/molvga.toml`` run of revision 3b12b26 (circuit as in 1770097), with the
+drawn core extracted. Values at tt are from the function bench, averaged over 30 whole periods of
+the 60 GHz tone in the high-range window.
 
 Operating point at typical
 --------------------------
 
-The supply draws 37.2 mA at 2.5 V (93.0 mW, function bench at tt). The mirrors set about
-24 mA in the output CE and 9 mA in the input CE, and the bias cell draws 3.5 mA (bias bench at tt).
+The supply draws 98.6 mW at 2.5 V (function bench at tt, the larger of the two ranges). The
+mirrors set 24.0 mA in the output CE and 9.0 mA in the input CE (sparam bench at tt, from the
+operating point), and the bias cell draws 5.8 mA including the 2 mA of each of IB_IN and IB_OUT
+(bias bench at tt, crossing record). The output CE junctions sit 14.0 K above ambient, the input
+CE junctions 14.7 K.
 
-.. list-table:: Vce of every class of HBT, tt, high range (low range where it differs)
+.. list-table:: Vce of every class of HBT, function bench, high range (low range where it differs)
    :header-rows: 1
 
    * - Device class
-     - Vce (V)
-     - At ff_cold (V)
+     - tt (V)
+     - ff_cold (V)
    * - output CE
-     - 1.105
-     - 1.197
+     - 1.104
+     - 1.196
    * - steering signal device
-     - 1.203 (low range 1.272)
-     - 1.266 (1.329)
+     - 1.215 (low range 1.276)
+     - 1.280 (1.333)
    * - steering dump device
-     - 1.296 (low range 1.249)
-     - 1.350 (1.315)
+     - 1.296 (low range 1.250)
+     - 1.351 (1.316)
    * - output mirror reference
-     - 1.190
-     - 1.315
+     - 1.159
+     - 1.256
    * - input CE
      - 1.157
-     - 1.238
+     - 1.237
    * - input CB
      - 1.254
-     - 1.313
+     - 1.314
    * - input mirror reference
-     - 1.168
-     - 1.310
+     - 1.173
+     - 1.265
    * - bias master
-     - 1.132
-     - 1.344
+     - 1.111
+     - 1.323
    * - bias sinks for the VHI and VCB1 replicas
-     - 1.134
-     - 1.223
+     - 1.072, 1.071
+     - 1.179, 1.178
    * - bias sink for the VLO replica
-     - 0.858
-     - 0.941
+     - 0.802
+     - 0.899
    * - bias source reference
-     - 0.879
-     - 1.218
+     - 0.866
+     - 1.222
    * - Vbe replicas of VHI, VCB1 and VLO
-     - 1.258, 1.259, 1.238
-     - 1.321, 1.322, 1.385
+     - 1.258, 1.259, 1.235
+     - 1.321, 1.322, 1.391
 
-The highest Vce at any corner is 1.385 V (the VLO replica at ff_cold), against 1.5 V. The CB
-emitter nodes sit at 1.197 V in the output stage and 1.157 V in the input stage at tt, and VHI
-and VLO at 2.058 V and 1.747 V.
+The highest settled Vce at any corner is 1.391 V (the VLO replica at ff_cold), against 1.5 V. VHI
+and VLO sit at 2.057 V and 1.753 V at tt, and the CB emitter nodes at 1.196 V (output) and 1.158 V
+(input).
+
+During power-up the highest Vce of a device carrying more than 10% of its settled current is
+2.12 to 2.39 V (stretch row ``power_up_vce``, at most 1.6 V, missed at every corner). It is the
+bias source reference while the stage-current gate node slews down, and the steering devices at
+the end of the 10 ns VCC ramp.
 
 Gain budget
 -----------
 
 The stages have far more gain than the plan's 11 dB each: about 22 dB of maximum stable gain per
-stage at 60 GHz. We kept the output load near 50 ohm for output power and let the interstage
-match set the total. The result is 24.4 dB at tt, 18.6 dB at ss_hot and 29.6 dB at ff_cold
-(sparam), with K above 11 at every corner. The -3 dB band is wide (about 41 to 80 GHz at tt),
-so the band rows hold with margin at every corner.
+stage at 60 GHz. The output load stays near 50 ohm for output power and the interstage match sets
+the total. On the extracted core the gain is 23.2 dB at tt, 17.0 dB at ss_hot and 28.8 dB at
+ff_cold (sparam), with K above 12 at every corner. The -3 dB band runs from 44.8 to 77.8 GHz at
+tt, and from 42.0 to 73.9 GHz at ss_hot and 47.3 to 81.3 GHz at ff_cold.
+
+The match was tuned on the extracted core. Run on the schematic alone (``signoff sim
+signoff/molvga.toml sparam noise bias_loop --schematic --samples 0``), which now carries no wire
+loads, the band moves up: its lower edge is 57.5 GHz at tt and 60.8 GHz at ff_cold, outside the
+56 GHz limit. The rows are judged on the extracted core; the schematic view is for reference.
+
+The drawn core
+--------------
+
+molvga_out covers 70,830 um2 (the lvs figure ``molvga_out.area_um2``). The eight pairs sit in one
+row in common centroid with the two fixed pairs at the centre, the signal and dump devices of a
+pair interleaved, and a grounded dummy at each row end. The collector tree is an H-tree: every
+branch from the CE to a degeneration resistor is the same sequence of segments, 134.80 um long
+(``make layout`` prints each one). OUT runs on one TopMetal1 strap with grounded Metal4 over the
+emitter rows; the extraction puts 55 fF on OUT, about 1 fF a pair of it to the emitter nodes and
+2 fF to the dump node.
+
+Robustness
+----------
+
+Records under ``doc/runs/`` hold the longer runs, each with the command that made it:
+
+- ``make mismatch``, 300 draws of sparam at tt on the extracted core: sigma 0.28 dB of gain,
+  0.066 dB of step and 0.16 deg of phase change; the output CE current has 4.4% sigma and the
+  input CE current 5.0%. One draw of 300 lost its operating point (see below).
+- ``make crossings``: every crossing point converges and holds every row, the S11 stretch row
+  aside.
+- ``make admittance``: the admittance at OUT of molvga_out alone in both ranges at 60 GHz.
+- ``make selfheating``: CE currents and junction rise from -20 to 85 C at tt. It lost the
+  operating point at 70 and 85 C.
 
 Design failures met
 -------------------
@@ -82,8 +122,7 @@ Range drivers too weak for the base switches
   The base switches must be 30 um wide so that rail plus switch stays under 500 ohm at the VLO
   level (a 4 um switch is 1.9 kohm). The first drivers, sized for 4 um switches, settled in 1.5 to
   2.5 ns and let the outputs overlap by 60 to 150 ps. The cell now has early inverters, a latch
-  fed from the final outputs and a buffered final stage. It settles in 1.33 ns at ss_hot with at
-  least 79 ps of break-before-make gap (range bench, all corners).
+  fed from the final outputs and a buffered final stage.
 
 rsil above its current density
   The kit's rsil model warned of excess current density in the supply feeds and the dump feed
@@ -94,30 +133,113 @@ Beta-helper loops short of phase margin
   rail 47 deg at ss_hot, where the cells alone had shown more. The reference base pole and the
   off-base load were the cause. The stage mirrors now have 4.7 pF at the reference collector
   and 100 fF across the reference ballast, and the VLO error amplifier has 4 pF. The least
-  margin is 57.2 deg (bias_loop, ff_cold).
+  margin is now 66.4 deg (bias_loop, ss_hot).
 
 Operating point lost at ss_hot
   A stronger VLO pull-up (3.3 kohm) made ngspice fail the operating point at ss_hot: gmin and
   source stepping failed and the transient operating point stalled for over 14 minutes. We went
   back to 10 kohm and compensated the loop instead.
 
-Rail decoupling and range changes
-  A range change moves 1.1 pC of base charge between VHI and VLO. We tried 20 pF of decoupling on
-  each, but it cut the rail loops' margin to 31 to 35 deg, so the rails keep 4 pF. They recover
-  in about 100 ns after a change, and the function bench places its windows 98 ns after each
-  edge.
+Operating point lost with an ideal IREF source
+  One mismatch draw at tt and two crossing points (ff at 2.375 V and 85 C, ss with bcs passives
+  at 85 C) found no operating point. The IREF pin had no DC path except through the master's
+  helper loop while the benches fed it from an ideal current source. Every bench now feeds
+  100 uA from a source with 1 Mohm of output resistance, as a reference mirror has, and the bias
+  cell has weak bleeds on IB_IN and IB_OUT. All seven crossing points then converged.
 
-Slow start-up
-  The bias cell takes about 250 ns to settle after VCC is up, because 100 uA charges the 2 pF on
-  IREF and the rail amplifiers slew into their compensation. The function bench therefore gates
-  its tone to three windows, so the power-up runs with large steps (4.7 minutes a corner).
+Operating point lost with the drawn core (open)
+  With the core extracted, ngspice still loses the operating point at some points where the
+  schematic converges: one mismatch draw in 300 at tt, and 70 and 85 C at tt in the self-heating
+  sweep (the schematic converges at all eight temperatures). Every start that converges gives
+  the same figures, so the solution is unique and the runs differ only in the path of the
+  iteration. What was tried, each at tt with 70 and 85 C: gmin at 1e-10, more iterations and
+  steps, no direct iteration, a shunt on every node, the KLU solver, source stepping first and a
+  transient operating point with ramped supplies all failed at one or both points; a nodeset on
+  the range latch, the bias master or the whole bias cell converged at 85 C but a nodeset on the
+  master then lost 10 C. Removing the four row-end dummies and merging the extracted resistor
+  segments changed nothing, and putting the extracted MOS fingers into the schematic lost 85 C.
+  Self-heating switched off in the eleven CE devices alone (a diagnosis, not a circuit: it also
+  takes the CE current from 24.0 to 22.8 mA at 25 C) converged at all eight temperatures of the
+  sweep on the extracted core. The CE devices have no emitter ballast, so their heating raises
+  their own current, and an iteration that drives a CE base high meets a large temperature step.
+  Per-device ballast of the CE devices is the next step. It stays in the pending list as
+  ``op_extracted``.
+
+Mirror spread under mismatch
+  Each stage mirror's reference was one Nx=1 instance against eight CE instances, so the CE
+  current had about 10% sigma, the gain 0.41 dB and S11 missed -10 dB in 31 of 99 draws. Each
+  reference is now two separate Nx=1 draws, the CE bases are fed through a base ballast (1.3 and
+  4.3 kohm) with the reference ballast scaled by the current ratio, and the bias master and
+  source reference are four ballasted draws each. The CE current sigma fell to 4.4% (output)
+  and 5.0% (input), and the gain sigma to 0.28 dB (mismatch record).
+
+Output node load of the first drawing
+  The first drawing put 104 fF on OUT, 2 fF a pair of it onto the emitter nodes. The step rose to
+  12.6 dB at ff_cold, the gain fell to 14.8 dB and the upper band edge to 60 GHz at ss_hot. OUT
+  was redrawn on one TopMetal1 strap with grounded Metal4 over the emitter rows (55 fF, 1 fF a
+  pair to the emitters).
+
+Steering base capacitors and output coil for the extracted core
+  With the redrawn OUT, a sweep of the steering base capacitors at tt gave a step of 11.83,
+  12.14, 12.37 and 12.48 dB at 150, 300, 600 and 900 fF: a smaller Cb lets the base follow the
+  emitter and the pairs share the signal more equally. We took 300 fF, and retuned the output
+  coil from 80 to 60 pH. The step now spans 11.97 to 12.20 dB over the corners.
+
+Dump node ripple
+  With one 5.4 pF plate the dump node moved 0.063 of the output swing. Two 60 um plates
+  (10.8 pF) brought it to 0.019 at tt, held by the own row ``dump_ripple`` (at most 0.05).
+
+Half-degeneration fault on the extracted core
+  The planted fault first patched the schematic's degeneration resistor, which the extracted
+  core no longer reads. It now patches the layout script (a pair's resistor drawn at half
+  length), and ``make layout`` rebuilds the drawing before the run.
+
+Coil defined in three cells
+  Each match cell included the coil subcircuit, so every run printed "redefinition of .subckt
+  coil" three times. The coils are now written in each match cell as an inductor with its Q=15
+  series loss, and no subcircuit is defined twice.
+
+Warnings in the logs
+  "The temperature limiting function received NaN" comes from the self-heated VBIC evaluation of
+  an npn13G2 near zero Vbe: a deck with a single device whose base and emitter sit at one node
+  prints it (also at 1 uV and at -0.2 V of Vbe), one at 0.3 V does not, and with self-heating
+  switched off the same device prints nothing. ngspice replaces such a NaN by zero only once in a
+  run (its logarithmic temperature limiter keeps a flag), so a run that meets a second one
+  fails. The r3_cmc "voltage is greater than specified by vmax" warnings come from iterations
+  that have not converged (the vmax default is 9.9e9 V); at the settled point no rsil is near its
+  model's limits.
+
+S11 over corners
+  The stretch row S11 (at most -10 dB from 56 to 64 GHz) is met at no corner on the extracted
+  core: -9.07 dB at tt and -6.07 dB at ff_cold. The input L-section was last tuned before the
+  drawn core.
+
+Range edges at ss_hot
+  At a RANGE edge the base charge moves between VHI and VLO, and the rails close to about
+  145 mV apart. At 85 C that lets the switched pairs leak about 1% each until the rails reopen.
+  With the 800 ohm VHI pull-up the output settles to 0.1 dB in 3.1 ns at tt but 7.1 ns at
+  ss_hot, and its phase to 1 deg in 3.2 ns at ss_hot (own rows ``range_settle_gain`` at most
+  5 ns and ``range_settle_phase`` at most 3 ns, both pending). The function bench now reads
+  10 ns after each edge, and gives a tone still moving at the end of that span the span itself
+  as its figure, a lower bound that misses the row.
+
+Rail decoupling and range changes
+  A range change moves about 1.1 pC of base charge between VHI and VLO. We tried 20 pF of
+  decoupling on each, but it cut the rail loops' margin to 31 to 35 deg, so the rails keep 4 pF
+  (split between GND and VCC). The function bench places its windows about 98 ns after each
+  edge.
 
 Input match after the real bias
   The first cut of the input L-section gave S11 of -3.8 dB at tt once the mirror ballast and the
   eight Nx=3 CE devices replaced the stage models used to size it. A sweep of the series coil
-  and both capacitors gave 118 pH, 200 fF and 65 fF, with S11 of -10.8 dB at tt. The stretch row
-  still misses at ff_cold (-8.1 dB).
+  and both capacitors gave 118 pH, 200 fF and 65 fF, with S11 of -10.8 dB at tt on the schematic
+  of that time.
+
+Slow start-up
+  The bias cell takes about 250 ns to settle after VCC is up, because 100 uA charges the 2 pF on
+  IREF and the rail amplifiers slew into their compensation. The function bench therefore gates
+  its tone to short windows, so the power-up runs with large steps (about 30 minutes a corner).
 
 Reference Vce above the CE Vce
   With a 500 ohm collector drop the output mirror reference sat at 1.50 V against 1.12 V on the
-  CE. A wider nMOS helper (40 um) and a 650 ohm drop bring it to 1.19 V at tt.
+  CE. A wider nMOS helper and a 325 ohm drop bring it to 1.16 V at tt.

@@ -25,8 +25,8 @@ Findings on the plan
      - VHI, VLO and VCB1 are sg13_hv pMOS source followers pulled up through rsil, each inside
        a slow error-amplifier loop that compares a Vbe replica against an rsil tap of VCC.
      - ``function`` prints ``vhi_v``, ``emitter_out_v`` and ``vce_ce_out_v`` at every corner;
-       rows ``gain``, ``vce_max`` and ``bias_pm`` (the rail loops are probed by ``bias_loop``).
-       Crossing runs are still to come.
+       rows ``gain``, ``vce_max`` and ``bias_pm`` (the rail loops are probed by ``bias_loop``);
+       ``make crossings`` (``doc/runs/crossings.txt``).
    * - 2
      - A beta helper with its collector at VCC sees 1.6 to 1.8 V, and a helper-fed reference
        two junction drops.
@@ -43,22 +43,22 @@ Findings on the plan
      - With 15 ohm of degeneration and two Nx=1 devices the step sigma is about 0.19 dB.
      - serious
      - Four separate Nx=1 instances per steering device and 30 ohm of rsil per pair.
-     - Rows ``step_mismatch`` and ``phase_mismatch`` (20 samples). The 300-sample run
-       (``make mismatch``) is not run yet.
+     - Rows ``step_mismatch`` and ``phase_mismatch`` (20 samples); ``make mismatch``
+       (300 samples, ``doc/runs/mismatch.txt``: step sigma 0.066 dB on the extracted core).
    * - 5
      - With a finite Cb the fixed pairs see RFOUT in the low range and the dump pairs see the
        dump node, which moves the step and the phase.
      - serious
      - 600 fF on every steering base and a low-impedance dump node. The eight pairs are equal.
-     - Rows ``step`` and ``phase`` at every corner. The AC run of ``molvga_out`` alone that
-       prints the admittance at OUT is not written yet.
+     - Rows ``step`` and ``phase`` at every corner; ``make admittance``
+       (``doc/runs/admittance.txt``), the AC run of ``molvga_out`` alone at OUT.
    * - 6
      - Dump current returning through the damped pin decoupling adds about 22 deg of phase.
      - serious
      - The dump node has its own 5.4 pF cap_cmim fed through 2.5 ohm of rsil. Each coil's
        supply end has its own 3 pF bypass, and the damped 20 pF decoupling sits at the pin.
-     - ``sparam`` prints ``dump_ripple`` (limit 0.05); rows ``step`` and ``phase`` with the
-       bond wire in every bench. The crossing run with the damping rsil at wcs is still to come.
+     - Own row ``dump_ripple`` (limit 0.05); rows ``step`` and ``phase`` with the bond wire in
+       every bench; ``make crossings`` with the passives at wcs and at bcs.
    * - 7
      - With VDDD absent the range is undefined.
      - serious
@@ -76,7 +76,9 @@ Findings on the plan
      - minor
      - Each stage reference runs at the CE current density, with an rsil drop that puts it
        near the CE Vce.
-     - Row ``power`` at tt. The temperature sweep of the CE current is not written yet.
+     - Row ``power`` at tt; own row ``self_heating``; ``make selfheating``
+       (``doc/runs/selfheating.txt``), which lost the operating point at 70 and 85 C (see the
+       first case of the review of the first whole circuit).
 
 Second set of cases
 -------------------
@@ -130,8 +132,20 @@ were read at a RANGE edge and at power-up. The cases below came from that readin
      - The IREF pin had no DC path except through the master's helper loop, and every bench fed
        it from an ideal current source. The benches now feed 100 uA from a source with 1 Mohm
        of output resistance, as a reference mirror has. The bias cell also gained weak bleeds on
-       IB_IN and IB_OUT so that neither node is held only by its stage loop.
-     - ``make mismatch`` (300 draws) and ``make crossings`` (records in ``doc/runs/``)
+       IB_IN and IB_OUT so that neither node is held only by its stage loop. Not closed: with
+       the drawn core extracted, ngspice still loses the operating point at some points. The
+       300-draw run lost one draw (sample 105), and the self-heating sweep at tt lost 70 and
+       85 C, where the schematic converges at all eight temperatures. Every start that
+       converges gives the same figures, so the solution is unique; the runs differ only in the
+       path of the iteration. The NaN that ngspice prints comes from the self-heated VBIC
+       evaluation of a device near zero Vbe (a single npn13G2 with base and emitter at one node
+       prints it, one at 0.3 V does not), and ngspice clears such a NaN only once in a run.
+       Removing the four row-end dummies, merging the extracted resistor segments and shuffling
+       the schematic did not change the outcome; putting the extracted MOS fingers into the
+       schematic reproduced the failure at 85 C. With self-heating switched off in the CE
+       devices alone, the extracted core converged at all eight temperatures.
+     - ``make mismatch`` and ``make crossings`` (records in ``doc/runs/``). Pending
+       ``op_extracted``.
    * - 2
      - A single Nx=1 reference per stage mirror gave the CE currents about 10% sigma, a gain
        sigma of 0.41 dB and S11 misses in 31 of 99 draws.
@@ -166,9 +180,12 @@ were read at a RANGE edge and at power-up. The cases below came from that readin
      - minor
      - VHI pull-up 800 ohm with a wider follower. Rail compensation split between GND and VCC,
        so the rails come up with VCC before the stage currents. The edge settles in about
-       3 ns. The power-up Vce is still above 1.6 V for a few ns (the bias source reference
-       while the IB gate node slews, and the steering devices at the end of the VCC ramp).
-     - Own rows ``range_settle_gain`` and ``range_settle_phase``; stretch row ``power_up_vce``
+       3 ns at tt but 7.1 ns at ss_hot, where VHI and VLO close to 145 mV apart and the
+       switched pairs leak until the rails reopen. The power-up Vce is still above 1.6 V for a
+       few ns (the bias source reference while the IB gate node slews, and the steering devices
+       at the end of the VCC ramp).
+     - Own rows ``range_settle_gain`` and ``range_settle_phase`` (unmet at ss_hot, pending);
+       stretch row ``power_up_vce``
    * - 6
      - dump_ripple was given a limit of 0.05 that no row held.
      - minor
