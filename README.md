@@ -63,7 +63,7 @@ Rows of our own (extracted core):
 | range_settle_phase, output within 1 deg after a RANGE edge | at most 3 ns | 1.6 ns | 3.2 ns (ss_hot), missed | function |
 | self_heating, junction rise of the output CE | at least 5 K | 14.0 K | 12.6 K (ss_hot) | function |
 | power_up_vce, highest Vce of a conducting HBT at power-up (stretch) | at most 1.6 V | 2.26 V, missed | 2.39 V (ff_cold), missed | function |
-| step of molvga_out alone (`signoff/molvga_out.toml`) | 12.0 ± 0.6 dB | | see that run | out |
+| step of molvga_out alone (`signoff/molvga_out.toml`, SIGNOFF PASS) | 12.0 ± 0.6 dB | 12.11 dB | 11.95 dB (ss_hot), 12.18 dB (ff_hot) | out |
 
 The branch rows (step and phase with the collector-tree branches skewed) stand in the pending
 list: Magic extracts no inductance, and the layout script holds the eight branches equal instead.
