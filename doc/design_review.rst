@@ -49,7 +49,9 @@ Findings on the plan
      - With a finite Cb the fixed pairs see RFOUT in the low range and the dump pairs see the
        dump node, which moves the step and the phase.
      - serious
-     - 600 fF on every steering base and a low-impedance dump node. The eight pairs are equal.
+     - A capacitor on every steering base (300 fF since the core was drawn; see case 4 of the
+       review of the first whole circuit) and a low-impedance dump node. The eight pairs are
+       equal.
      - Rows ``step`` and ``phase`` at every corner; ``make admittance``
        (``doc/runs/admittance.txt``), the AC run of ``molvga_out`` alone at OUT.
    * - 6
@@ -98,10 +100,13 @@ Second set of cases
        branches set to 5, 15, 25 and 35 pH from the centre out, as a stand-in for the bus. The
        phase change rose to 11.7 deg, against 5.1 deg with equal branches, so the case holds.
      - serious
-     - The CE collector feeds the pairs through a symmetric tree. The schematic carries an
-       estimated 10 pH in every branch.
-     - Own rows ``branch_step`` and ``branch_phase`` (bench ``branch``), with the centre
-       branches 2 pH short and the outer ones 2 pH long, at every corner.
+     - The CE collector feeds the pairs through an H-tree, drawn with eight equal branches of
+       134.8 um. Until the core was drawn the schematic carried an estimated 10 pH in every
+       branch.
+     - Own rows ``branch_step`` and ``branch_phase``, pending with a 'tool:' reason (Magic
+       extracts no inductance); ``make layout`` exits non-zero unless the eight branches are
+       equal. The branch bench, which skewed the schematic's branches by 2 pH, went with the
+       schematic's ideal inductors.
    * - 2
      - OP1dB fitted to the output stage alone leaves out the compression of stage 1.
      - serious
