@@ -235,6 +235,21 @@ Input match after the real bias
   and both capacitors gave 118 pH, 200 fF and 65 fF, with S11 of -10.8 dB at tt on the schematic
   of that time.
 
+Function bench stopped by an unsettled edge
+  The function bench read 6.5 ns after each RANGE edge, and its post script stopped with an error
+  when the tone had not settled by then. At ss_hot the gain takes 7.1 ns, so the post script
+  failed and every function row at ss_hot (vce_max, function_step, power_up_range,
+  power_up_bases, the settling rows and self_heating) read no value, which failed CI. The bench
+  now reads 10 ns after each edge, and an edge still moving at the end gives the span itself,
+  a lower bound above both settling limits, so that only its settling row misses.
+
+Half-degeneration fault lost at ff_hot
+  The planted fault (one pair's degeneration resistor drawn at half length) drops the step to
+  10.4 to 10.8 dB at four corners, but its copy loses the low-range operating point at ff_hot, so
+  signoff reads an error there rather than a failed step and counts the fault as not caught. The
+  cause is the operating-point failure above. The fault stays as it is and stands in the pending
+  list as a listed miss until that is mended.
+
 Slow start-up
   The bias cell takes about 250 ns to settle after VCC is up, because 100 uA charges the 2 pF on
   IREF and the rail amplifiers slew into their compensation. The function bench therefore gates

@@ -270,8 +270,8 @@ def main(argv=None):
         return 2
 
     try:
-        found, vce, (device, moment), notes = figures(options.dir, options.off, options.high, options.low, options.again,
-                                               options.periods, options.source, options.settle)
+        found, vce, (device, moment), notes = figures(options.dir, options.off, options.high, options.low,
+                                                      options.again, options.periods, options.source, options.settle)
     except RawError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

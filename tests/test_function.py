@@ -209,6 +209,21 @@ def test_settled_at_once_reads_zero(tmp_path):
     assert found["settle_phase_ns"] == 0
 
 
+def test_tone_still_moving_at_the_end_of_the_span_reads_the_span(tmp_path):
+    # the gain still moves 0.6 ns after the fall, beyond the 0.5 ns span: its figure is the span, a lower
+    # bound that misses any limit shorter than the span, and the script says so
+    run(tmp_path, settle={"fall": (0.6e-9, 0.1e-9), "rise": (0.1e-9, 0.1e-9)})
+    found, _, _, notes = function.figures(tmp_path, WINDOWS["off"], WINDOWS["high"], WINDOWS["low"],
+                                          WINDOWS["again"], 30, SOURCE, SPAN)
+    assert found["settle_gain_fall_ns"] == pytest.approx(1e9 * SPAN, abs=0.5 * PERIOD * 1e9)
+    assert found["settle_gain_ns"] == found["settle_gain_fall_ns"]
+    assert found["settle_phase_fall_ns"] == pytest.approx(0.1, abs=0.5 * PERIOD * 1e9)
+    assert notes == ["gain not settled 0.5 ns after the RANGE fall; settle_gain_fall_ns is the span, a lower bound"]
+    done = script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "# gain not settled 0.5 ns after the RANGE fall" in done.stdout
+
+
 def test_rail_gap_after_each_edge(tmp_path):
     found = figures(run(tmp_path))
     assert found["rail_gap_fall_mv"] == pytest.approx(300.0, abs=1e-6)
@@ -265,21 +280,6 @@ def test_window_outside_the_run_fails(tmp_path):
     run(tmp_path)
     with pytest.raises(RawError):
         function.figures(tmp_path, 1e-9, 2e-9, 3.4e-9, 5.2e-9, 30, SOURCE, SPAN)
-
-
-def test_tone_still_moving_at_the_end_of_the_span_reads_the_span(tmp_path):
-    # the gain still moves 0.6 ns after the fall, beyond the 0.5 ns span: its figure is the span, a lower
-    # bound that misses any limit shorter than the span, and the script says so
-    run(tmp_path, settle={"fall": (0.6e-9, 0.1e-9), "rise": (0.1e-9, 0.1e-9)})
-    found, _, _, notes = function.figures(tmp_path, WINDOWS["off"], WINDOWS["high"], WINDOWS["low"],
-                                          WINDOWS["again"], 30, SOURCE, SPAN)
-    assert found["settle_gain_fall_ns"] == pytest.approx(1e9 * SPAN, abs=0.5 * PERIOD * 1e9)
-    assert found["settle_gain_ns"] == found["settle_gain_fall_ns"]
-    assert found["settle_phase_fall_ns"] == pytest.approx(0.1, abs=0.5 * PERIOD * 1e9)
-    assert notes == ["gain not settled 0.5 ns after the RANGE fall; settle_gain_fall_ns is the span, a lower bound"]
-    done = script(tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert "# gain not settled 0.5 ns after the RANGE fall" in done.stdout
 
 
 def test_span_reaching_the_reference_window_fails(tmp_path):
