@@ -13,7 +13,7 @@ iref vcc_pad iref 100u
 riref vcc_pad iref 1meg
 
 * RAILS AND CURRENT FROM THE BIAS CELL
-xbias iref vcc_cell 0 ib_in ib_out ib_out_sense vcb1 vhi vlo molvga_bias
+xbias iref vcc_cell 0 ib_in ib_out vcb1 vhi vlo iref high_gate high_gate cascode_gate cascode_gate low_gate low_gate molvga_bias
 rib_in ib_in 0 500
 
 * SOURCE: 50 OHM THROUGH A DC BLOCK, NO DRIVE
@@ -27,7 +27,7 @@ vselb rselb 0 0
 
 * OUTPUT COIL CELL AND LOAD
 * The test current enters the joint; vout_probe carries what flows into OUT alone.
-xdut in out vcc_cell 0 ib_out ib_out_sense vhi vlo rsel rselb molvga_out
+xdut in out vcc_cell 0 ib_out ib_out vhi vlo rsel rselb molvga_out
 vout_probe joint out dc 0
 xmnout joint rfout vcc_cell 0 molvga_mn_out
 rload rfout 0 50

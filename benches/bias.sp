@@ -14,7 +14,7 @@ iref_compliance supply iref_compliance pwl(0 0 100n 0 1.1u 100u)
 riref_compliance supply iref_compliance 1meg
 
 * CELL WITH STAGE LOADS
-xdut iref_dut vcc_dut 0 ib_in_dut ib_out_dut ib_out_sense vcb1 vhi vlo molvga_bias
+xdut iref_dut vcc_dut 0 ib_in_dut ib_out_dut vcb1 vhi vlo iref_dut high_gate high_gate cascode_gate cascode_gate low_gate low_gate molvga_bias
 vib_in ib_in_dut ib_in_reference 0
 xq_reference_in1 ib_in_reference ib_in_reference 0 0 npn13G2 Nx=1
 xq_reference_in2 ib_in_reference ib_in_reference 0 0 npn13G2 Nx=1
@@ -33,7 +33,8 @@ xq_emitter vcc vhi_copy emitter_node 0 npn13G2 Nx=1
 iemitter emitter_node 0 0.75m
 
 * COMPLIANCE
-xcompliance iref_compliance vcc_compliance 0 ib_in_compliance ib_out_compliance ib_out_sense_compliance vcb1_compliance vhi_compliance vlo_compliance molvga_bias
+xcompliance iref_compliance vcc_compliance 0 ib_in_compliance ib_out_compliance vcb1_compliance vhi_compliance vlo_compliance
++ iref_compliance high_gate_compliance high_gate_compliance cascode_gate_compliance cascode_gate_compliance low_gate_compliance low_gate_compliance molvga_bias
 vcompliance_in ib_in_compliance 0 pwl(0 1.3 6u 1.3 6.05u 1.8 8u 1.8 8.05u {vdd-0.35})
 vcompliance_out ib_out_compliance 0 pwl(0 1.3 6u 1.3 6.05u 1.8 8u 1.8 8.05u {vdd-0.35})
 

@@ -1,40 +1,60 @@
 molvga bias_loop: phase margin of every bias loop, Tian's method
 .include ip/molvga.sp
 
+* AMPLIFIER WITH ITS LOOPS BROKEN
+* As molvga, with a probe between each pair of loop ports: vloop_NAME in series and iloop_NAME
+* into the gate side. The probes carry nothing in operation.
+.subckt molvga_loops RFIN RFOUT VCC VDDD GND IREF RANGE
+xbias IREF VCC GND ib_in ib_out vcb1 vhi vlo helper_gate high_error high_gate cascode_error cascode_gate low_error low_gate molvga_bias
+xrange RANGE VDDD VCC GND rsel rselb molvga_range
+xmnin RFIN b1 GND molvga_mn_in
+xin b1 c1 VCC GND ib_in in_gate vcb1 molvga_in
+xmnmid c1 b2 VCC GND molvga_mn_mid
+xout b2 c2 VCC GND ib_out out_gate vhi vlo rsel rselb molvga_out
+xmnout c2 RFOUT VCC GND molvga_mn_out
+
+vloop_helper IREF helper_gate dc 0 ac 0
+iloop_helper 0 helper_gate dc 0 ac 0
+vloop_high high_error high_gate dc 0 ac 0
+iloop_high 0 high_gate dc 0 ac 0
+vloop_cascode cascode_error cascode_gate dc 0 ac 0
+iloop_cascode 0 cascode_gate dc 0 ac 0
+vloop_low low_error low_gate dc 0 ac 0
+iloop_low 0 low_gate dc 0 ac 0
+vloop_in ib_in in_gate dc 0 ac 0
+iloop_in 0 in_gate dc 0 ac 0
+vloop_out ib_out out_gate dc 0 ac 0
+iloop_out 0 out_gate dc 0 ac 0
+.ends molvga_loops
+
 * PORTS
 rport1 rfin 0 50
 rport2 rfout 0 50
+
 * SUPPLIES, RANGE DRIVE AND THE AMPLIFIER
 .include benches/supplies.inc
+xdut rfin rfout vcc vddd 0 iref range molvga_loops
 
 .control
 * LOOPS
-* One entry a loop in each list: the instance holding the probe, the probe name (vloop_NAME in series,
-* iloop_NAME into the node) and the injected node. The output stage's probe sits in the bias cell.
-set cells = ( xdut.xbias xdut.xbias xdut.xbias xdut.xbias xdut.xin xdut.xbias )
 set loops = ( helper high cascode low in out )
-set nodes = ( xdut.xbias.helper_gate xdut.xbias.high_gate xdut.xbias.cascode_gate xdut.xbias.low_gate xdut.xin.gate xdut.ib_out_sense )
 
 let pm_deg = 1000
-let k = 0
 foreach loop $loops
-  let k = k + 1
-  set cell = $cells[$&k]
-  set node = $nodes[$&k]
 
 * voltage injection
-  alter @v.{$cell}.vloop_{$loop}[acmag] = 1
-  alter @i.{$cell}.iloop_{$loop}[acmag] = 0
+  alter @v.xdut.vloop_{$loop}[acmag] = 1
+  alter @i.xdut.iloop_{$loop}[acmag] = 0
   ac dec 40 1k 100g
-  let injected = v({$node})
+  let injected = v(xdut.{$loop}_gate)
   set voltage_plot = $curplot
 
 * current injection
-  alter @v.{$cell}.vloop_{$loop}[acmag] = 0
-  alter @i.{$cell}.iloop_{$loop}[acmag] = 1
+  alter @v.xdut.vloop_{$loop}[acmag] = 0
+  alter @i.xdut.iloop_{$loop}[acmag] = 1
   ac dec 40 1k 100g
-  alter @i.{$cell}.iloop_{$loop}[acmag] = 0
-  let probe = i(v.{$cell}.vloop_{$loop})
+  alter @i.xdut.iloop_{$loop}[acmag] = 0
+  let probe = i(v.xdut.vloop_{$loop})
 
 * Tian: T = (Tv Ti - 1)/(Tv + Ti + 2)
   let tv = -({$voltage_plot}.injected + 1)/{$voltage_plot}.injected

@@ -3,9 +3,9 @@ molvga function: power-up with VDDD absent, then both ranges with a 60 GHz tone 
 
 * TONE AND LOAD
 * 35.57 mV open circuit behind 50 ohm is -25 dBm available. The tone is on around the four windows and
-* for 10.5 ns after each RANGE edge, so the long power-up and settling run with large steps.
-venvelope envelope 0 pwl(0 0 298n 0 298.1n 1 301n 1 301.1n 0 399.5n 0 399.6n 1 412.5n 1 412.6n 0
-+ 499.5n 0 499.6n 1 512.5n 1 512.6n 0 598n 0 598.1n 1 601n 1)
+* for 7.5 ns after each RANGE edge, so the long power-up and settling run with large steps.
+venvelope envelope 0 pwl(0 0 298n 0 298.1n 1 301n 1 301.1n 0 399.5n 0 399.6n 1 409.5n 1 409.6n 0
++ 499.5n 0 499.6n 1 509.5n 1 509.6n 0 598n 0 598.1n 1 601n 1)
 btone tone_source 0 v = 35.57m*v(envelope)*sin(2*3.141592653589793*60e9*time)
 rsource tone_source rfin 50
 rload rfout 0 50

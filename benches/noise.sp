@@ -8,6 +8,7 @@ rload rfout 0 50 noisy=0
 
 * SUPPLIES, RANGE DRIVE AND THE AMPLIFIER
 .include benches/supplies.inc
+xdut rfin rfout vcc vddd 0 iref range molvga
 
 * NOISE REFERENCES
 * A plain 50 ohm against a noiseless one gives kT·50 at the node, which sets kT at the run's temperature.

@@ -12,7 +12,7 @@ iref vcc_pad iref 100u
 riref vcc_pad iref 1meg
 
 * RAILS AND CURRENT FROM THE BIAS CELL
-xbias iref vcc_cell 0 ib_in ib_out ib_out_sense vcb1 vhi vlo molvga_bias
+xbias iref vcc_cell 0 ib_in ib_out vcb1 vhi vlo iref high_gate high_gate cascode_gate cascode_gate low_gate low_gate molvga_bias
 rib_in ib_in 0 500
 
 * SOURCE: 50 OHM THROUGH A DC BLOCK
@@ -24,7 +24,7 @@ xcblock port in cap_cmim w=36.5u l=36.5u
 vsel rsel 0 {vdd}
 vselb rselb 0 0
 
-xdut in c2 vcc_cell 0 ib_out ib_out_sense vhi vlo rsel rselb molvga_out
+xdut in c2 vcc_cell 0 ib_out ib_out vhi vlo rsel rselb molvga_out
 xmnout c2 rfout vcc_cell 0 molvga_mn_out
 rload rfout 0 50
 

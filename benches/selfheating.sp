@@ -7,6 +7,7 @@ rport2 rfout 0 50
 
 * SUPPLIES, RANGE DRIVE AND THE AMPLIFIER
 .include benches/supplies.inc
+xdut rfin rfout vcc vddd 0 iref range molvga
 
 * The post script sums the CE currents and averages their thermal nodes, whose voltage is the
 * rise above ambient in kelvin. It finds the CE devices in cells.spice by their ports.

@@ -9,6 +9,7 @@ rport2 source2 rfout 50
 
 * SUPPLIES, RANGE DRIVE AND THE AMPLIFIER
 .include benches/supplies.inc
+xdut rfin rfout vcc vddd 0 iref range molvga
 
 * Device currents are kept in the operating point for the post script, and in every AC plot too,
 * since a save list cannot leave them out.

@@ -14,4 +14,3 @@ riref vcc_pad iref 1meg
 vrange range_source 0 {vddd}
 rrange range_source range 200
 
-xdut rfin rfout vcc vddd 0 iref range molvga

@@ -160,10 +160,20 @@ Operating point lost with the drawn core (open)
   segments changed nothing, and putting the extracted MOS fingers into the schematic lost 85 C.
   Self-heating switched off in the eleven CE devices alone (a diagnosis, not a circuit: it also
   takes the CE current from 24.0 to 22.8 mA at 25 C) converged at all eight temperatures of the
-  sweep on the extracted core. The CE devices have no emitter ballast, so their heating raises
-  their own current, and an iteration that drives a CE base high meets a large temperature step.
-  Per-device ballast of the CE devices is the next step. It stays in the pending list as
-  ``op_extracted``.
+  sweep on the extracted core. Further trials at tt on the extracted core, each on netlist
+  copies: a base resistor of its own for every CE device (10.4 and 12.9 kohm, with a coupling
+  capacitor from IN) converged at 55, 70 and 85 C, and so did the shared base feed as an ideal
+  resistor with the CE bases still joined, so the per-device ballast was not what helped. The
+  failure followed the input stage's base-feed rsil, but the same feed in rppd held 70 C and lost
+  85 C, and self-heating switched off in the seven input-stage devices lost 85 C as well. A
+  change anywhere in the netlist moves the failing points instead of removing them, so we take
+  the failure to lie in the iteration, not in a circuit with more than one state. Nor is the CE
+  array near thermal runaway: with a rise of 14.8 K at 85 C, a Vbe shift of about 1.3 mV/K at
+  constant current and a thermal voltage of 31 mV, the loop of one device heating itself
+  against its neighbours on the shared base has a gain of about 0.6 (an estimate). Emitter
+  ballast held 70 C but lost 85 C at 2 ohm a device (about 3.6 dB of gain over both stages,
+  against 3.0 dB of margin at ss_hot), and held both at 5 ohm, which costs more gain still. It
+  stays in the pending list as ``op_extracted``.
 
 Mirror spread under mismatch
   Each stage mirror's reference was one Nx=1 instance against eight CE instances, so the CE
@@ -215,19 +225,23 @@ S11 over corners
   drawn core.
 
 Range edges at ss_hot
-  At a RANGE edge the base charge moves between VHI and VLO, and the rails close to about
-  145 mV apart. At 85 C that lets the switched pairs leak about 1% each until the rails reopen.
-  With the 800 ohm VHI pull-up the output settles to 0.1 dB in 3.1 ns at tt but 7.1 ns at
-  ss_hot, and its phase to 1 deg in 3.2 ns at ss_hot (own rows ``range_settle_gain`` at most
-  5 ns and ``range_settle_phase`` at most 3 ns, both pending). The function bench now reads
-  10 ns after each edge, and gives a tone still moving at the end of that span the span itself
-  as its figure, a lower bound that misses the row.
+  At a RANGE edge six steering bases move from VHI to VLO and six the other way, so their charge
+  leaves VHI and enters VLO. With 4 pF on each rail the gap between them closed from about
+  305 mV to 145 mV at ss_hot, the switched pairs leaked about 1% each at 85 C until the rails
+  reopened, and the output took 7.1 ns to settle to 0.1 dB and 3.2 ns to settle to 1 deg (own rows
+  ``range_settle_gain``, at most 5 ns, and ``range_settle_phase``, at most 3 ns). The charge
+  closes the gap and leaves the common level alone, so the fix is a 4 pF capacitor across the
+  two rails. With it the gap stays near 222 mV at ss_hot, and the output settles in 2.6 ns and
+  1.9 ns at ss_hot and in 1.9 ns and 1.5 ns at tt (function bench on the extracted core, dev runs
+  of the committed circuit). An 8 pF capacitor gave 2.1 ns at ss_hot, but took the VLO loop
+  margin to 53 deg against 58 deg with 4 pF and 66 deg without (bias_loop at ss_hot).
 
 Rail decoupling and range changes
-  A range change moves about 1.1 pC of base charge between VHI and VLO. We tried 20 pF of
-  decoupling on each, but it cut the rail loops' margin to 31 to 35 deg, so the rails keep 4 pF
-  (split between GND and VCC). The function bench places its windows about 98 ns after each
-  edge.
+  A range change moves about 0.55 pC of base charge from VHI to VLO. We first tried 20 pF of
+  decoupling on each rail, but it cut the rail loops' margin to 31 to 35 deg, so the rails keep
+  4 pF each (split between GND and VCC) and the 4 pF span capacitor above holds their gap. The
+  function bench places its windows about 98 ns after each edge, and reads the settling over
+  7 ns after each edge, longer than either settling limit.
 
 Input match after the real bias
   The first cut of the input L-section gave S11 of -3.8 dB at tt once the mirror ballast and the
@@ -244,11 +258,21 @@ Function bench stopped by an unsettled edge
   a lower bound above both settling limits, so that only its settling row misses.
 
 Half-degeneration fault lost at ff_hot
-  The planted fault (one pair's degeneration resistor drawn at half length) drops the step to
-  10.4 to 10.8 dB at four corners, but its copy loses the low-range operating point at ff_hot, so
-  signoff reads an error there rather than a failed step and counts the fault as not caught. The
-  cause is the operating-point failure above. The fault stays as it is and stands in the pending
-  list as a listed miss until that is mended.
+  The planted fault (one pair's degeneration resistor drawn at half length) dropped the step to
+  10.4 to 10.8 dB at four corners, but its copy lost the low-range operating point at ff_hot, so
+  signoff read an error there rather than a failed step and counted the fault as not caught. The
+  cause is the operating-point failure above. Since the span capacitor went in, the faulted copy
+  converges at all five corners and its step reads 10.37 to 10.77 dB (sparam, a copy of the
+  committed circuit with the patch applied). Its mismatch draws at ff_hot still lose the
+  operating point in 8 of 20.
+
+Loop probes in the IP
+  Every bias loop was broken for ``bias_loop`` by a 0 V and a 0 A source inside molvga_bias and
+  molvga_in, ideal elements inside the IP. Each loop now leaves its cell as a pair of ports
+  (IREF and HELPER_GATE, each ERROR and its GATE, IB and IB_SENSE), the top level joins each
+  pair, and the bench holds a copy of the top level with a probe between the two ports of each
+  pair. ``tests/test_netlists.py`` checks that every deck joins each pair and that the bench's
+  copy, with its probes shorted, is the product's top level.
 
 Slow start-up
   The bias cell takes about 250 ns to settle after VCC is up, because 100 uA charges the 2 pF on

@@ -1,4 +1,7 @@
-.subckt molvga_bias IREF VCC GND IB_IN IB_OUT IB_OUT_SENSE VCB1 VHI VLO
+.subckt molvga_bias IREF VCC GND IB_IN IB_OUT VCB1 VHI VLO HELPER_GATE HIGH_ERROR HIGH_GATE CASCODE_ERROR CASCODE_GATE LOW_ERROR LOW_GATE
+
+* Every loop of the cell leaves it as a pair of ports, IREF to HELPER_GATE and each ERROR to its GATE.
+* The parent must join each pair. The bias_loop bench breaks them there, so no probe sits in the IP.
 
 * MASTER MIRROR
 * Four separate Nx=1 draws with 200 mV of ballast each put the master's share of the IB spread near 0.6%.
@@ -11,18 +14,9 @@ xr_master_ballast2 master_emitter2 GND GND rsil w=0.5u l=589u
 xr_master_ballast3 master_emitter3 GND GND rsil w=0.5u l=589u
 xr_master_ballast4 master_emitter4 GND GND rsil w=0.5u l=589u
 xr_master_drop IREF master_collector GND rsil w=0.5u l=513u             ; 7 kohm, keeps Vce under 1.5 V at ff_cold
-xm_helper VCC helper_gate master_base GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; wide for a low Vgs, the master's Vce
+xm_helper VCC HELPER_GATE master_base GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; wide for a low Vgs, the master's Vce
 xr_helper master_base GND GND rsil w=0.5u l=1466u                        ; 20 kohm, about 50 uA in the helper
 xc_master IREF GND cap_cmim w=36u l=36u                                  ; 2 pF, dominant pole of the helper loop
-
-* Loop probe for bias_loop (Tian), no effect in operation
-vloop_helper IREF helper_gate dc 0 ac 0
-iloop_helper 0 helper_gate dc 0 ac 0
-
-* OUTPUT MIRROR LOOP PROBE
-* The output stage is drawn, so its helper gate comes out as IB_SENSE and the loop is broken here.
-vloop_out IB_OUT IB_OUT_SENSE dc 0 ac 0
-iloop_out 0 IB_OUT_SENSE dc 0 ac 0
 
 * MIRROR OUTPUTS
 * The sinks run at four times the master's density, so their ballast is sized for 164 mV.
@@ -69,14 +63,12 @@ xc_tap_low tap_low GND cap_cmim w=26u l=26u
 xq_replica_high VCC VHI high_replica GND npn13G2 Nx=1                   ; Vbe replica of a steering device
 xm_tail_high high_tail pmos_gate VCC VCC sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u                      ; 25 uA
 xm_tap_high high_mirror tap_high high_tail high_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u         ; wide for a low Vgs, headroom at ss_cold
-xm_sense_high high_error high_replica high_tail high_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; matches the tap side
+xm_sense_high HIGH_ERROR high_replica high_tail high_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; matches the tap side
 xm_load_high high_mirror high_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                  ; long for output resistance
-xm_mirror_high high_error high_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; matches its load
-xc_compensate_high high_error GND cap_cmim w=29.5u l=29.5u                   ; 2 pF dominant pole in all, a third of it to VCC
-xc_compensate_high_up high_error VCC cap_cmim w=21.5u l=21.5u
-vloop_high high_error high_gate dc 0 ac 0                                ; loop probe
-iloop_high 0 high_gate dc 0 ac 0
-xm_follow_high GND high_gate VHI VHI sg13_hv_pmos w=40u l=0.45u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u                      ; sinks up to 1 mA at ff_hot
+xm_mirror_high HIGH_ERROR high_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; matches its load
+xc_compensate_high HIGH_ERROR GND cap_cmim w=29.5u l=29.5u                   ; 2 pF dominant pole in all, a third of it to VCC
+xc_compensate_high_up HIGH_ERROR VCC cap_cmim w=21.5u l=21.5u
+xm_follow_high GND HIGH_GATE VHI VHI sg13_hv_pmos w=40u l=0.45u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u                      ; sinks up to 1 mA at ff_hot
 xr_pull_high VCC VHI GND rsil w=2u l=230u                                ; 800 ohm, sources the base charge of a range edge
 xc_high VHI GND cap_cmim w=23u l=23u                                     ; 4 pF in all, four fifths of it to VCC
 xc_high_up VHI VCC cap_cmim w=46u l=46u
@@ -86,14 +78,12 @@ xc_high_up VHI VCC cap_cmim w=46u l=46u
 xq_replica_cascode VCC VCB1 cascode_replica GND npn13G2 Nx=1
 xm_tail_cascode cascode_tail pmos_gate VCC VCC sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xm_tap_cascode cascode_mirror tap_high cascode_tail cascode_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xm_sense_cascode cascode_error cascode_replica cascode_tail cascode_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm_sense_cascode CASCODE_ERROR cascode_replica cascode_tail cascode_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xm_load_cascode cascode_mirror cascode_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_mirror_cascode cascode_error cascode_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xc_compensate_cascode cascode_error GND cap_cmim w=29.5u l=29.5u
-xc_compensate_cascode_up cascode_error VCC cap_cmim w=21.5u l=21.5u
-vloop_cascode cascode_error cascode_gate dc 0 ac 0                       ; loop probe
-iloop_cascode 0 cascode_gate dc 0 ac 0
-xm_follow_cascode GND cascode_gate VCB1 VCB1 sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xm_mirror_cascode CASCODE_ERROR cascode_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc_compensate_cascode CASCODE_ERROR GND cap_cmim w=29.5u l=29.5u
+xc_compensate_cascode_up CASCODE_ERROR VCC cap_cmim w=21.5u l=21.5u
+xm_follow_cascode GND CASCODE_GATE VCB1 VCB1 sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xr_pull_cascode VCC VCB1 GND rsil w=1u l=475u                            ; 3.3 kohm for a 60 uA load
 xc_cascode VCB1 GND cap_cmim w=36u l=36u                                 ; 2 pF, no switching load
 
@@ -103,15 +93,18 @@ xq_replica_low low_collector VLO low_replica GND npn13G2 Nx=1
 xr_replica_low_drop VCC low_collector GND rsil w=0.5u l=220u             ; 3 kohm, its Vce would otherwise reach 0.62 VCC
 xm_tail_low low_tail pmos_gate VCC VCC sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xm_tap_low low_mirror tap_low low_tail low_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xm_sense_low low_error low_replica low_tail low_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm_sense_low LOW_ERROR low_replica low_tail low_tail sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xm_load_low low_mirror low_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_mirror_low low_error low_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xc_compensate_low low_error GND cap_cmim w=45.5u l=45.5u                   ; 4 pF in all, the off-base load adds a pole
-xc_compensate_low_up low_error VCC cap_cmim w=24.5u l=24.5u
-vloop_low low_error low_gate dc 0 ac 0                                   ; loop probe
-iloop_low 0 low_gate dc 0 ac 0
-xm_follow_low GND low_gate VLO VLO sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xm_mirror_low LOW_ERROR low_mirror GND GND sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc_compensate_low LOW_ERROR GND cap_cmim w=45.5u l=45.5u                   ; 4 pF in all, the off-base load adds a pole
+xc_compensate_low_up LOW_ERROR VCC cap_cmim w=24.5u l=24.5u
+xm_follow_low GND LOW_GATE VLO VLO sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xr_pull_low VCC VLO GND rsil w=0.5u l=733u
 xc_low VLO GND cap_cmim w=52u l=52u                                      ; 4 pF for the peaking capacitor charge
+
+* RAIL SPAN
+* A range edge moves base charge from VHI to VLO, which closes the gap between them and not their
+* common level, so the decoupling that holds the gap sits across the two rails.
+xc_span VHI VLO cap_cmim w=51.6u l=51.6u                                 ; 4 pF, keeps about 220 mV of the 300 mV gap at ss_hot
 
 .ends molvga_bias

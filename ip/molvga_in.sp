@@ -1,4 +1,4 @@
-.subckt molvga_in IN OUT VCC GND IB VCB
+.subckt molvga_in IN OUT VCC GND IB IB_SENSE VCB
 
 * CE-CB CASCODE
 xqce1 cc IN GND GND npn13G2 Nx=3                       ; 9 Nx at 1 mA per Nx, same density as the output CE
@@ -13,12 +13,10 @@ cwire_cc cc GND 10f                                     ; estimated wire load
 cwire_out OUT GND 10f                                   ; estimated wire load
 
 * LOCAL MIRROR
-vloop_in IB gate dc 0 ac 0                              ; loop probe, zero in operation
-iloop_in 0 gate dc 0 ac 0                               ; loop probe, zero in operation
 xrcoll IB refc GND rsil w=2u l=93.4u                    ; 325 ohm drop holds the reference near the CE Vce
 xqref1 refc refb GND GND npn13G2 Nx=1                   ; two separate draws at the CE density, 4.5:1
 xqref2 refc refb GND GND npn13G2 Nx=1
-xmhelp VCC gate vbb GND sg13_hv_nmos w=80u l=0.45u ng=8 as=27.2p ad=27.2p ps=164u pd=164u  ; wide, so its Vgs stays low and IB keeps headroom
+xmhelp VCC IB_SENSE vbb GND sg13_hv_nmos w=80u l=0.45u ng=8 as=27.2p ad=27.2p ps=164u pd=164u  ; wide, so its Vgs stays low and IB keeps headroom
 xrbleed vbb GND GND rsil w=0.5u l=400u                  ; keeps the helper at about 170 uA
 xrbref vbb refb GND rsil w=0.5u l=1410u                 ; 19.4 kohm, 4.5 times the CE ballast
 xcbref vbb refb cap_cmim w=8.1u l=8.1u                  ; 100 fF across the ballast, lifts the reference base pole

@@ -352,15 +352,15 @@ def subcircuit_instances(netlist, cell):
 
 
 def ce_devices(netlist, cell):
-    """The npn13G2 instances of a stage with their base on IN and their emitter on GND.
+    """The npn13G2 instances of a stage with their collector on cc and their emitter on GND.
 
     Extraction renumbers the devices of a drawn cell, so they are found by their ports, whose names
     both views keep.
     """
     devices = [name for name, nodes, model in subcircuit_instances(netlist, cell)
-               if model == "npn13g2" and len(nodes) >= 3 and nodes[1:3] == ["in", "gnd"]]
+               if model == "npn13g2" and len(nodes) >= 3 and nodes[0] == "cc" and nodes[2] == "gnd"]
     if not devices:
-        raise RawError(f"{cell} has no npn13G2 with its base on IN and its emitter on GND")
+        raise RawError(f"{cell} has no npn13G2 with its collector on cc and its emitter on GND")
     return devices
 
 
