@@ -1,16 +1,18 @@
 molvga_bias testbench
 
 * SUPPLY
-vsupply supply 0 pwl(0 0 100n 0 1.1u {vdd})
+* The bench starts powered. An operating point at zero supply holds every junction at zero bias,
+* where the self-heated npn13G2 returns NaN, and ngspice then fails to find it at some points.
+vsupply supply 0 {vdd}
 lwire supply wire 0.5n
 rwire wire vcc 0.2
 vicc vcc vcc_dut 0
 vicc_compliance vcc vcc_compliance 0
 * 100 uA from a source with 1 Mohm of output resistance, as a reference mirror has. An ideal source
 * leaves IREF with no DC path but the helper loop, and the operating point can fail to converge.
-iref supply iref_dut pwl(0 0 100n 0 1.1u 100u)
+iref supply iref_dut 100u
 riref supply iref_dut 1meg
-iref_compliance supply iref_compliance pwl(0 0 100n 0 1.1u 100u)
+iref_compliance supply iref_compliance 100u
 riref_compliance supply iref_compliance 1meg
 
 * CELL WITH STAGE LOADS
