@@ -99,14 +99,14 @@ Robustness
 
 Records under ``doc/runs/`` hold the longer runs, each with the command that made it:
 
-- ``make mismatch``, 300 draws of sparam at tt on the extracted core: sigma 0.28 dB of gain,
-  0.066 dB of step and 0.16 deg of phase change; the output CE current has 4.4% sigma and the
-  input CE current 5.0%. One draw of 300 lost its operating point (see below).
-- ``make crossings``: every crossing point converges and holds every row, the S11 stretch row
-  aside.
+- ``make mismatch``, 300 draws of sparam at tt on the extracted core: sigma 0.27 dB of gain,
+  0.065 dB of step and 0.16 deg of phase change; the output CE current has 5.0% sigma and the
+  input CE current 5.1%. All 300 draws converged.
+- ``make crossings``: every crossing point converges on every bench and holds every row, the S11
+  stretch row aside.
 - ``make admittance``: the admittance at OUT of molvga_out alone in both ranges at 60 GHz.
 - ``make selfheating``: CE currents and junction rise from -20 to 85 C at tt. It lost the
-  operating point at 70 and 85 C.
+  operating point at 10 C, and holds 13.8 to 14.1 K of rise in the output CE at the others.
 
 Design failures met
 -------------------
@@ -148,9 +148,12 @@ Operating point lost with an ideal IREF source
   cell has weak bleeds on IB_IN and IB_OUT. All seven crossing points then converged.
 
 Operating point lost with the drawn core (open)
-  With the core extracted, ngspice still loses the operating point at some points where the
-  schematic converges: one mismatch draw in 300 at tt, and 70 and 85 C at tt in the self-heating
-  sweep (the schematic converges at all eight temperatures). Every start that converges gives
+  With the core extracted, ngspice lost the operating point at some points where the schematic
+  converged: one mismatch draw in 300 at tt, and 70 and 85 C at tt in the self-heating sweep
+  (the schematic converged at all eight temperatures). Since the span capacitor went in, all 300
+  draws at tt converge (mismatch record), but 20 draws at ff_hot, a run outside the records,
+  lost 7 (``signoff sim signoff/molvga.toml sparam --corner ff_hot --samples
+  20``), and the schematic view has lost ff_hot before. Every start that converges gives
   the same figures, so the solution is unique and the runs differ only in the path of the
   iteration. What was tried, each at tt with 70 and 85 C: gmin at 1e-10, more iterations and
   steps, no direct iteration, a shunt on every node, the KLU solver, source stepping first and a
@@ -180,8 +183,8 @@ Mirror spread under mismatch
   current had about 10% sigma, the gain 0.41 dB and S11 missed -10 dB in 31 of 99 draws. Each
   reference is now two separate Nx=1 draws, the CE bases are fed through a base ballast (1.3 and
   4.3 kohm) with the reference ballast scaled by the current ratio, and the bias master and
-  source reference are four ballasted draws each. The CE current sigma fell to 4.4% (output)
-  and 5.0% (input), and the gain sigma to 0.28 dB (mismatch record).
+  source reference are four ballasted draws each. The CE current sigma fell to 5.0% (output)
+  and 5.1% (input), and the gain sigma to 0.27 dB (mismatch record).
 
 Output node load of the first drawing
   The first drawing put 104 fF on OUT, 2 fF a pair of it onto the emitter nodes. The step rose to
@@ -265,6 +268,13 @@ Half-degeneration fault lost at ff_hot
   converges at all five corners and its step reads 10.37 to 10.77 dB (sparam, a copy of the
   committed circuit with the patch applied). Its mismatch draws at ff_hot still lose the
   operating point in 8 of 20.
+
+Bias bench lost at zero supply
+  After the span capacitor went in, the bias bench lost its operating point at tt and with the
+  passives at wcs and at bcs in the crossing runs. The bench ramped VCC from zero, so its
+  operating point was taken at zero supply, where every junction sits at zero bias and the
+  self-heated npn13G2 returns NaN. The bench now starts powered and takes its figures after
+  5 us, as before. All seven crossing points converge on it (crossing record).
 
 Loop probes in the IP
   Every bias loop was broken for ``bias_loop`` by a 0 V and a 0 A source inside molvga_bias and

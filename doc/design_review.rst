@@ -44,7 +44,7 @@ Findings on the plan
      - serious
      - Four separate Nx=1 instances per steering device and 30 ohm of rsil per pair.
      - Rows ``step_mismatch`` and ``phase_mismatch`` (20 samples); ``make mismatch``
-       (300 samples, ``doc/runs/mismatch.txt``: step sigma 0.066 dB on the extracted core).
+       (300 samples, ``doc/runs/mismatch.txt``: step sigma 0.065 dB on the extracted core).
    * - 5
      - With a finite Cb the fixed pairs see RFOUT in the low range and the dump pairs see the
        dump node, which moves the step and the phase.
@@ -138,9 +138,10 @@ were read at a RANGE edge and at power-up. The cases below came from that readin
        it from an ideal current source. The benches now feed 100 uA from a source with 1 Mohm
        of output resistance, as a reference mirror has. The bias cell also gained weak bleeds on
        IB_IN and IB_OUT so that neither node is held only by its stage loop. Not closed: with
-       the drawn core extracted, ngspice still loses the operating point at some points. The
-       300-draw run lost one draw (sample 105), and the self-heating sweep at tt lost 70 and
-       85 C, where the schematic converges at all eight temperatures. Every start that
+       the drawn core extracted, ngspice still loses the operating point at some points. On the
+       current circuit all 300 draws at tt converge, but the self-heating sweep at tt loses
+       10 C (before the span capacitor it lost 70 and 85 C instead), 7 of 20 draws at ff_hot
+       are lost, and the copy with the planted range-select fault loses tt. Every start that
        converges gives the same figures, so the solution is unique; the runs differ only in the
        path of the iteration. The NaN that ngspice prints comes from the self-heated VBIC
        evaluation of a device near zero Vbe (a single npn13G2 with base and emitter at one node
@@ -148,7 +149,10 @@ were read at a RANGE edge and at power-up. The cases below came from that readin
        Removing the four row-end dummies, merging the extracted resistor segments and shuffling
        the schematic did not change the outcome; putting the extracted MOS fingers into the
        schematic reproduced the failure at 85 C. With self-heating switched off in the CE
-       devices alone, the extracted core converged at all eight temperatures.
+       devices alone, the extracted core converged at all eight temperatures. A base resistor of
+       its own for each CE device and the base feed in rppd moved the lost points without
+       removing them, and emitter ballast large enough to hold 70 and 85 C costs more gain than
+       ss_hot has to spare (see the design notes).
      - ``make mismatch`` and ``make crossings`` (records in ``doc/runs/``). Pending
        ``op_extracted``.
    * - 2
@@ -183,14 +187,15 @@ were read at a RANGE edge and at power-up. The cases below came from that readin
      - At a RANGE edge VHI minus VLO fell to 77 mV and the output took 8 ns to settle to
        0.1 dB. At power-up the steering devices carried current at 1.75 to 1.83 V of Vce.
      - minor
-     - VHI pull-up 800 ohm with a wider follower. Rail compensation split between GND and VCC,
-       so the rails come up with VCC before the stage currents. The edge settles in about
-       3 ns at tt but 7.1 ns at ss_hot, where VHI and VLO close to 145 mV apart and the
-       switched pairs leak until the rails reopen. The power-up Vce is still above 1.6 V for a
-       few ns (the bias source reference while the IB gate node slews, and the steering devices
-       at the end of the VCC ramp).
-     - Own rows ``range_settle_gain`` and ``range_settle_phase`` (unmet at ss_hot, pending);
-       stretch row ``power_up_vce``
+     - VHI pull-up 800 ohm with a wider follower, and rail compensation split between GND and
+       VCC, so the rails come up with VCC before the stage currents. That left 7.1 ns at
+       ss_hot, where the rails still closed to 145 mV apart. A 4 pF capacitor across VHI and
+       VLO now holds the gap near 222 mV, and the edge settles in 2.6 ns (gain) and 1.9 ns
+       (phase) at ss_hot. The power-up Vce is still above 1.6 V for a few ns (the bias source
+       reference while the IB gate node slews, and the steering devices at the end of the VCC
+       ramp).
+     - Own rows ``range_settle_gain`` and ``range_settle_phase`` at every corner; stretch row
+       ``power_up_vce``
    * - 6
      - dump_ripple was given a limit of 0.05 that no row held.
      - minor
@@ -261,10 +266,10 @@ simulated in that review.
      - The 0 V and 0 A loop probe between IB_OUT and IB_OUT_SENSE is an ideal source between
        two of the IP's blocks.
      - minor
-     - Not fixed. The bias cell and molvga_in have held such probes for their own loops since
-       the first landing. They carry nothing in operation, and none is in the drawn core.
-       Moving every probe out needs a port per loop.
-     - Pending ``loop_probes``
+     - Every loop, in the bias cell and in both stages, now leaves its cell as a pair of ports
+       that the top level joins. The probes sit only in the bias_loop bench, in its own copy of
+       the top level.
+     - ``tests/test_netlists.py``; row ``bias_pm``
    * - 4
      - Equal branch lengths and widths do not bound branch inductance if some branches
        meander. 10 pH more on both fixed pairs adds about 3.3 deg of phase change.
@@ -280,3 +285,54 @@ decoupling, the supply ripple with the 60 pH coil (0.033 against 0.05), the OUT 
 near 62 GHz, the ballast drops over the beta range (205 to 1493), the VHI pull-up recharging a
 range edge in about 2 ns, the bleeds taking at most 1% of IB, the half-degeneration fault (step
 10.8 dB) and the RSEL/RSELB swap (about 7 dB of gain).
+
+Review of the span capacitor and the loop ports
+-----------------------------------------------
+
+The span capacitor across VHI and VLO and the loop port pairs were reviewed by hand calculation
+from the kit's model files, against the specification and a written summary of the two changes.
+Nothing was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The bias_loop bench copies the seven instance lines of the top level, and ngspice checks
+       only the port count. A pair of nets swapped in the copy, or a port added in a different
+       place, still runs, and bias_pm is then judged on a circuit that is not the product.
+     - serious
+     - A test reads both netlists, shorts each probe of the copy and requires the same
+       instances on the same nets. A copy with two nets swapped in xbias, xin or xout is
+       reported.
+     - ``tests/test_netlists.py`` (the copy check and its three drifted copies)
+   * - 2
+     - A parent that leaves a loop port pair on two nets gets no warning. With a leaking gate the
+       run can still converge, with VLO far from its level.
+     - minor
+     - The same test reads the top level and every bench that instantiates molvga_bias,
+       molvga_in or molvga_out and requires each pair on one net (30 pairs today). A deck with
+       LOW_ERROR and LOW_GATE apart is reported.
+     - ``tests/test_netlists.py``
+   * - 3
+     - Only the VLO margin was given after the change. The span capacitor loads VHI as well, and
+       its output pole may fall from about 31 to 19 MHz, up to 6.5 deg at a 6 MHz crossover.
+     - minor
+     - None needed. The bench prints every loop's margin at every corner. With the capacitor
+       the VHI loop has 79.1 deg at ss_hot against 82.2 deg before, and the least margin of any
+       loop is the VLO loop's.
+     - Row ``bias_pm`` (``pm_high_deg`` and ``pm_low_deg`` in the bias_loop output)
+
+Checked and found sound in that review: the gap at the edge by charge sharing (229 mV computed,
+222 mV simulated), the rail common level at the edge (unchanged), the leakage at the dip at 85 C
+(0.016 dB), VHI as an AC ground for the VLO loop at 4 MHz (within 8%), the VLO margin loss
+(8.4 deg computed, 8.3 deg simulated), the capacitor over the cap corners (3.6 to 4.4 pF), its
+DC stress (0.31 V), its area (2663 um2), its bottom plate (about 79 fF, 1.2% of a rail) and both
+power-up orders (the gap only widens). The review noted that a single-loop probe cannot show a
+sink-only follower cut off by a large step; the 38 mV droop at an edge leaves both followers on.
+

@@ -28,25 +28,25 @@ current, and with it the input match, is the same in both ranges.
 The output stage molvga_out is drawn (`layout/molvga_out.py`) and every row of
 `signoff/molvga.toml` is judged with it extracted (capacitance only); the other cells are
 simulated from their schematics. The extracted columns come from the `signoff run
-signoff/molvga.toml` run of revision 3b12b26. The schematic column comes from `signoff sim
-signoff/molvga.toml sparam noise bias_loop --schematic --samples 0` at the same five corners on the
-same revision; the function bench was not run on the schematic. Typical is tt, 2.5 V, 27 C; the
-worst is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where marked, over 20
-fixed-seed mismatch samples at tt.
+signoff/molvga.toml` run of revision 4b79371. The schematic column comes from `signoff sim
+signoff/molvga.toml sparam noise bias_loop --schematic --samples 0` at the same five corners on
+revision 1714c27, whose circuit is the same; the function bench was not run on the schematic.
+Typical is tt, 2.5 V, 27 C; the worst is over the five corners (tt, ss_cold, ss_hot, ff_cold,
+ff_hot) and, where marked, over 20 fixed-seed mismatch samples at tt.
 
 | Figure | Limit | Extracted, typical | Extracted, worst | Schematic, worst | Bench |
 |---|---|---|---|---|---|
 | Gain at 60 GHz, high range | at least 14 dB | 23.2 dB | 17.0 dB (ss_hot) | 18.9 dB (ss_hot) | sparam |
 | -3 dB band, high range | covers 56 to 64 GHz | 44.8 to 77.8 GHz | 47.3 GHz lower edge (ff_cold), 73.9 GHz upper edge (ss_hot) | 60.8 GHz lower edge (ff_cold), missed at three corners | sparam |
-| Range step at 60 GHz | 12.0 ± 0.6 dB | 12.14 dB | 11.97 dB (ss_hot), 12.20 dB (ff_cold); 12.06 to 12.28 dB over mismatch | 12.27 to 12.32 dB | sparam |
-| Phase change between ranges | at most 10 deg | 6.0 deg | 7.8 deg (ss_hot); 6.3 deg over mismatch | 6.7 deg (ss_hot) | sparam |
-| K, 1 to 110 GHz, high and low range | above 1 | 30.0, 76.4 | 12.8, 39.7 (ff_cold) | 15.1, 39.5 (ff_cold) | sparam |
+| Range step at 60 GHz | 12.0 ± 0.6 dB | 12.14 dB | 11.97 dB (ss_hot), 12.20 dB (ff_cold); 12.00 to 12.27 dB over mismatch | 12.27 to 12.32 dB | sparam |
+| Phase change between ranges | at most 10 deg | 6.0 deg | 7.8 deg (ss_hot); 6.5 deg over mismatch | 6.7 deg (ss_hot) | sparam |
+| K, 1 to 110 GHz, high and low range | above 1 | 29.9, 76.0 | 12.8, 39.7 (ff_cold) | 15.1, 39.5 (ff_cold) | sparam |
 | abs(delta), 1 to 110 GHz, high and low range | below 1 | 0.93, 0.92 | 0.95, 0.92 (ff_cold) | 0.95, 0.92 (ff_cold) | sparam |
 | Supply power | at most 110 mW | 98.6 mW | | not run | function |
 | Highest DC Vce of any HBT | at most 1.5 V | 1.30 V | 1.39 V (ff_cold) | not run | function |
 | Transient gain from power-up, high range | at least 14 dB | 22.8 dB | | not run | function |
-| Transient range step | 12.0 ± 0.6 dB | 12.10 dB | 11.94 dB (ss_hot) | not run | function |
-| Phase margin of the bias loops | at least 45 deg | 69.2 deg | 66.4 deg (ss_hot) | 66.6 deg (ss_hot); ff_hot lost its operating point | bias_loop |
+| Transient range step | 12.0 ± 0.6 dB | 12.10 dB | 11.93 dB (ss_hot) | not run | function |
+| Phase margin of the bias loops | at least 45 deg | 61.8 deg | 58.1 deg (ss_hot) | 58.2 deg (ss_hot) | bias_loop |
 | Output 1 dB compression, from the model | at least 4 dBm | not built | | | model |
 | Model against transistors | at most 0.5 dB | not built | | | model |
 | S11, 56 to 64 GHz (stretch) | below -10 dB | -9.1 dB, missed | -6.1 dB (ff_cold), missed | -6.1 dB (ff_cold), missed | sparam |
@@ -59,8 +59,8 @@ Rows of our own (extracted core):
 | dump_ripple, dump node against the output swing | at most 0.05 | 0.019 | 0.020 (ff_hot) | sparam |
 | power_up_range, low range with VDDD absent against the low range | -1 to 1 dB | -0.03 dB | -0.08 dB (ss_hot) | function |
 | power_up_bases, steering bases against their rail with VDDD absent | at most 50 mV | 1.2 mV | 4.0 mV (ss_hot) | function |
-| range_settle_gain, output within 0.1 dB after a RANGE edge | at most 5 ns | 3.1 ns | 7.1 ns (ss_hot), missed | function |
-| range_settle_phase, output within 1 deg after a RANGE edge | at most 3 ns | 1.6 ns | 3.2 ns (ss_hot), missed | function |
+| range_settle_gain, output within 0.1 dB after a RANGE edge | at most 5 ns | 1.9 ns | 2.6 ns (ss_hot) | function |
+| range_settle_phase, output within 1 deg after a RANGE edge | at most 3 ns | 1.5 ns | 1.9 ns (ss_hot) | function |
 | self_heating, junction rise of the output CE | at least 5 K | 14.0 K | 12.6 K (ss_hot) | function |
 | power_up_vce, highest Vce of a conducting HBT at power-up (stretch) | at most 1.6 V | 2.26 V, missed | 2.39 V (ff_cold), missed | function |
 | step of molvga_out alone (`signoff/molvga_out.toml`, SIGNOFF PASS) | 12.0 ± 0.6 dB | 12.11 dB | 11.95 dB (ss_hot), 12.18 dB (ff_hot) | out |
@@ -69,6 +69,12 @@ The branch rows (step and phase with the collector-tree branches skewed) stand i
 list: Magic extracts no inductance, and the layout script holds the eight branches equal instead.
 The drawn core covers 70,830 um2 (`molvga_out.area_um2`). What is not met or not built yet is
 listed in `signoff/pending`.
+
+ngspice does not find the operating point of the whole circuit at every point (pending row
+`op_extracted`). All 300 mismatch draws at tt converge, but the self-heating sweep loses 10 C,
+20 draws at ff_hot lose 7, and the planted fault with the range selects swapped loses tt. Every
+start that converges gives the same figures, and no circuit change tried so far removes the lost
+points without moving them elsewhere (see `doc/design_notes.rst`).
 
 ![molvga_out drawn](doc/molvga_out_layout.png)
 
@@ -92,9 +98,9 @@ series resistance that gives Q = 15 at 60 GHz.
 
 | Cell | Contents |
 |---|---|
-| molvga_bias | npn13G2 master mirror of four ballasted draws with an nMOS beta helper, pMOS current outputs IB_IN and IB_OUT with weak bleeds, rails VHI, VLO and VCB1 from pMOS followers in error-amplifier loops, and the loop probe that joins IB_OUT to IB_OUT_SENSE |
+| molvga_bias | npn13G2 master mirror of four ballasted draws with an nMOS beta helper, pMOS current outputs IB_IN and IB_OUT with weak bleeds, rails VHI, VLO and VCB1 from pMOS followers in error-amplifier loops, and 4 pF across VHI and VLO; each loop leaves the cell as a pair of ports that the top level joins |
 | molvga_range | VDDD-gated level shifter with a low-range default, a VDDD detector and break-before-make drivers |
-| molvga_in | CE-CB stage at 9 mA with a 200 fF cap_cmim at the CB base and its local mirror (two reference draws, base ballast) |
+| molvga_in | CE-CB stage at 9 mA with a 200 fF cap_cmim at the CB base and its local mirror (two reference draws, base ballast), whose helper gate is the port IB_SENSE |
 | molvga_out | drawn: CE at 24 mA, eight steering pairs with 30 ohm rsil each and 300 fF on every base, 32 pMOS base switches, local mirror whose helper gate is the port IB_SENSE, dump node decoupling of two 5.4 pF plates; kit devices only |
 | molvga_mn_in, molvga_mn_mid, molvga_mn_out | L-sections of coils and cap_cmim, the collector coils with their bypass, the 60 pH output coil and the damped pin decoupling |
 
@@ -135,7 +141,7 @@ The benches are plain ngspice decks in `benches/`. Each feeds IREF from a 100 uA
 | sparam | S-parameters from 1 to 110 GHz in both ranges, each port driven in turn; `molvga/rf.py` forms gain, band, step, phase, K, delta, the dump ripple and the CE currents |
 | function | a VCC ramp with VDDD absent, then both ranges with a -25 dBm 60 GHz tone and a RANGE edge each way; `molvga/function.py` forms gain, step, power, Vce, settling after each edge, power-up Vce and junction heating |
 | noise | .noise at 60 GHz in the high range, with a check that rsil makes thermal noise |
-| bias_loop | Tian's loop gain of the beta-helper mirrors and the rail loops |
+| bias_loop | Tian's loop gain of the beta-helper mirrors and the rail loops, on a copy of the top level with a probe between the two ports of each loop |
 | out | molvga_out alone between its real source and its output coil and 50 ohm, both ranges |
 | admittance, selfheating | the recorded runs above |
 | bias, range | the bias and range cells alone, for the crossing runs |
