@@ -354,8 +354,8 @@ def subcircuit_instances(netlist, cell):
 def ce_devices(netlist, cell):
     """The npn13G2 instances of a stage with their collector on cc and their emitter on GND.
 
-    Extraction renumbers the devices of a drawn cell, so they are found by their ports, whose names
-    both views keep.
+    Extraction renumbers the devices of a drawn cell, so they are found by their nets, whose names
+    both views keep (cc is labelled in the drawing).
     """
     devices = [name for name, nodes, model in subcircuit_instances(netlist, cell)
                if model == "npn13g2" and len(nodes) >= 3 and nodes[0] == "cc" and nodes[2] == "gnd"]
