@@ -76,11 +76,11 @@ The stages have far more gain than the plan's 11 dB each: about 22 dB of maximum
 stage at 60 GHz. The output load stays near 50 ohm for output power and the interstage match sets
 the total. On the extracted core the gain is 23.2 dB at tt, 17.0 dB at ss_hot and 28.8 dB at
 ff_cold (sparam), with K above 12 at every corner. The -3 dB band runs from 44.8 to 77.8 GHz at
-tt, and from 42.0 to 73.9 GHz at ss_hot and 47.3 to 81.3 GHz at ff_cold.
+tt, and from 42.0 to 73.9 GHz at ss_hot and 47.2 to 81.3 GHz at ff_cold.
 
 The match was tuned on the extracted core. Run on the schematic alone (``signoff sim
 signoff/molvga.toml sparam noise bias_loop --schematic --samples 0``), which now carries no wire
-loads, the band moves up: its lower edge is 57.5 GHz at tt and 60.8 GHz at ff_cold, outside the
+loads, the band moves up: its lower edge is 57.5 GHz at tt and 60.7 GHz at ff_cold, outside the
 56 GHz limit. The rows are judged on the extracted core; the schematic view is for reference.
 
 The drawn core
@@ -133,7 +133,7 @@ Beta-helper loops short of phase margin
   rail 47 deg at ss_hot, where the cells alone had shown more. The reference base pole and the
   off-base load were the cause. The stage mirrors now have 4.7 pF at the reference collector
   and 100 fF across the reference ballast, and the VLO error amplifier has 4 pF. The least
-  margin is now 66.4 deg (bias_loop, ss_hot).
+  margin was then 66.4 deg, and is 58.1 deg since the span capacitor went in (bias_loop, ss_hot).
 
 Operating point lost at ss_hot
   A stronger VLO pull-up (3.3 kohm) made ngspice fail the operating point at ss_hot: gmin and
@@ -257,8 +257,9 @@ Function bench stopped by an unsettled edge
   when the tone had not settled by then. At ss_hot the gain takes 7.1 ns, so the post script
   failed and every function row at ss_hot (vce_max, function_step, power_up_range,
   power_up_bases, the settling rows and self_heating) read no value, which failed CI. The bench
-  now reads 10 ns after each edge, and an edge still moving at the end gives the span itself,
-  a lower bound above both settling limits, so that only its settling row misses.
+  then read 10 ns after each edge (7 ns since the span capacitor), and an edge still moving at
+  the end gives the span itself, a lower bound above both settling limits, so that only its
+  settling row misses.
 
 Half-degeneration fault lost at ff_hot
   The planted fault (one pair's degeneration resistor drawn at half length) dropped the step to

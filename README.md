@@ -37,10 +37,10 @@ ff_hot) and, where marked, over 20 fixed-seed mismatch samples at tt.
 | Figure | Limit | Extracted, typical | Extracted, worst | Schematic, worst | Bench |
 |---|---|---|---|---|---|
 | Gain at 60 GHz, high range | at least 14 dB | 23.2 dB | 17.0 dB (ss_hot) | 18.9 dB (ss_hot) | sparam |
-| -3 dB band, high range | covers 56 to 64 GHz | 44.8 to 77.8 GHz | 47.3 GHz lower edge (ff_cold), 73.9 GHz upper edge (ss_hot) | 60.8 GHz lower edge (ff_cold), missed at three corners | sparam |
+| -3 dB band, high range | covers 56 to 64 GHz | 44.8 to 77.8 GHz | 47.2 GHz lower edge (ff_cold), 73.9 GHz upper edge (ss_hot) | 60.7 GHz lower edge (ff_cold), missed at three corners | sparam |
 | Range step at 60 GHz | 12.0 ± 0.6 dB | 12.14 dB | 11.97 dB (ss_hot), 12.20 dB (ff_cold); 12.00 to 12.27 dB over mismatch | 12.27 to 12.32 dB | sparam |
 | Phase change between ranges | at most 10 deg | 6.0 deg | 7.8 deg (ss_hot); 6.5 deg over mismatch | 6.7 deg (ss_hot) | sparam |
-| K, 1 to 110 GHz, high and low range | above 1 | 29.9, 76.0 | 12.8, 39.7 (ff_cold) | 15.1, 39.5 (ff_cold) | sparam |
+| K, 1 to 110 GHz, high and low range | above 1 | 29.9, 76.0 | 12.9, 39.5 (ff_cold) | 15.2, 39.4 (ff_cold) | sparam |
 | abs(delta), 1 to 110 GHz, high and low range | below 1 | 0.93, 0.92 | 0.95, 0.92 (ff_cold) | 0.95, 0.92 (ff_cold) | sparam |
 | Supply power | at most 110 mW | 98.6 mW | | not run | function |
 | Highest DC Vce of any HBT | at most 1.5 V | 1.30 V | 1.39 V (ff_cold) | not run | function |
