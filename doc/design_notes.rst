@@ -151,9 +151,10 @@ Operating point lost with the drawn core (open)
   With the core extracted, ngspice lost the operating point at some points where the schematic
   converged: one mismatch draw in 300 at tt, and 70 and 85 C at tt in the self-heating sweep
   (the schematic converged at all eight temperatures). Since the span capacitor went in, all 300
-  draws at tt converge (mismatch record), but 20 draws at ff_hot, a run outside the records,
-  lost 7 (``signoff sim signoff/molvga.toml sparam --corner ff_hot --samples
-  20``), and the schematic view has lost ff_hot before. Every start that converges gives
+  draws at tt and 70 and 85 C converge (mismatch and self-heating records), but the sweep loses
+  10 C instead, and 20 draws at ff_hot, a run outside the records, lost 7 (``signoff sim
+  signoff/molvga.toml sparam --corner ff_hot --samples 20``), and the schematic view has lost
+  ff_hot before. Every start that converges gives
   the same figures, so the solution is unique and the runs differ only in the path of the
   iteration. What was tried, each at tt with 70 and 85 C: gmin at 1e-10, more iterations and
   steps, no direct iteration, a shunt on every node, the KLU solver, source stepping first and a
@@ -168,7 +169,10 @@ Operating point lost with the drawn core (open)
   capacitor from IN) converged at 55, 70 and 85 C, and so did the shared base feed as an ideal
   resistor with the CE bases still joined, so the per-device ballast was not what helped. The
   failure followed the input stage's base-feed rsil, but the same feed in rppd held 70 C and lost
-  85 C, and self-heating switched off in the seven input-stage devices lost 85 C as well. A
+  85 C, and self-heating switched off in the seven input-stage devices lost 85 C as well. At ff_hot,
+  removing the four row-end dummies left 2 of the first 6 draws lost (2 of 7 with them), and
+  break-before-make drivers made non-regenerative (each driver fed from the shifter instead of
+  the other select) still lost the fourth draw. A
   change anywhere in the netlist moves the failing points instead of removing them, so we take
   the failure to lie in the iteration, not in a circuit with more than one state. Nor is the CE
   array near thermal runaway: with a rise of 14.8 K at 85 C, a Vbe shift of about 1.3 mV/K at
@@ -276,6 +280,13 @@ Bias bench lost at zero supply
   operating point was taken at zero supply, where every junction sits at zero bias and the
   self-heated npn13G2 returns NaN. The bench now starts powered and takes its figures after
   5 us, as before. All seven crossing points converge on it (crossing record).
+
+Range-select fault lost at tt
+  Since the span capacitor went in, the copy with the planted range-select fault (RSEL and
+  RSELB swapped at the range cell) loses its operating point at tt, so signoff reads an error
+  there rather than a failed gain row and counts the fault as not caught (``signoff run
+  signoff/molvga.toml``, faults check). The cause is the operating-point failure above. The
+  fault stays as it is, a listed miss in the pending list, until that is mended.
 
 Loop probes in the IP
   Every bias loop was broken for ``bias_loop`` by a 0 V and a 0 A source inside molvga_bias and

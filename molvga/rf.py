@@ -324,8 +324,8 @@ def figures(folder, amplitude=1.0, z0=50.0):
 
 # OPERATING POINT
 
-def subcircuit_instances(netlist, cell):
-    """Name, nodes and model of every instance in one subcircuit of a SPICE netlist."""
+def statements(netlist):
+    """The statements of a SPICE netlist, continuation lines joined, comments and blank lines dropped."""
     lines = []
     for line in netlist.splitlines():
         line = line.split(";")[0].rstrip()
@@ -333,9 +333,19 @@ def subcircuit_instances(netlist, cell):
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line.strip())
+    return lines
 
+
+def instance(words):
+    """Name, nodes and model of an instance statement given as its words, in lower case."""
+    model = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+    return words[0].lower(), [word.lower() for word in words[1:model]], words[model].lower()
+
+
+def subcircuit_instances(netlist, cell):
+    """Name, nodes and model of every instance in one subcircuit of a SPICE netlist."""
     instances, inside, found = [], False, False
-    for line in lines:
+    for line in statements(netlist):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -344,23 +354,22 @@ def subcircuit_instances(netlist, cell):
         elif keyword == ".ends":
             inside = False
         elif inside and keyword[0] == "x":
-            model = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
-            instances.append((words[0].lower(), [word.lower() for word in words[1:model]], words[model].lower()))
+            instances.append(instance(words))
     if not found:
         raise RawError(f"the netlist has no subcircuit {cell}")
     return instances
 
 
 def ce_devices(netlist, cell):
-    """The npn13G2 instances of a stage with their collector on cc and their emitter on GND.
+    """The npn13G2 instances of a stage with their base on IN and their emitter on GND.
 
-    Extraction renumbers the devices of a drawn cell, so they are found by their nets, whose names
-    both views keep (cc is labelled in the drawing).
+    Extraction renumbers the devices of a drawn cell, so they are found by their ports, whose names
+    both views keep.
     """
     devices = [name for name, nodes, model in subcircuit_instances(netlist, cell)
-               if model == "npn13g2" and len(nodes) >= 3 and nodes[0] == "cc" and nodes[2] == "gnd"]
+               if model == "npn13g2" and len(nodes) >= 3 and nodes[1:3] == ["in", "gnd"]]
     if not devices:
-        raise RawError(f"{cell} has no npn13G2 with its collector on cc and its emitter on GND")
+        raise RawError(f"{cell} has no npn13G2 with its base on IN and its emitter on GND")
     return devices
 
 

@@ -1,8 +1,12 @@
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from molvga.rf import instance, statements  # noqa: E402
 
 # Each cell brings its loops out as port pairs, which every parent must join.
 LOOP_PAIRS = {
@@ -15,22 +19,10 @@ LOOP_PAIRS = {
 
 # NETLIST READING
 
-def statements(path):
-    """The statements of a deck or cell file, continuation lines joined and comments dropped."""
-    lines = []
-    for line in Path(path).read_text().splitlines()[1 if path.suffix == ".sp" and path.parent.name == "benches" else 0:]:
-        line = line.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
 def subcircuits(path):
-    """Every subcircuit in a file as its ports and its element lines, and the lines outside any."""
+    """Every subcircuit in a file as its ports and its statements as words, and the statements outside any."""
     found, top, current = {}, [], None
-    for line in statements(path):
+    for line in statements(Path(path).read_text()):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -43,12 +35,6 @@ def subcircuits(path):
         elif not keyword.startswith("."):
             top.append(words)
     return found, top
-
-
-def instance(words):
-    """An x line as its name, nodes and subcircuit."""
-    end = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    return words[0].lower(), [word.lower() for word in words[1:end - 1]], words[end - 1].lower()
 
 
 def cell_ports():
@@ -105,8 +91,7 @@ def test_every_parent_joins_each_loop_pair():
 
 
 def test_an_unjoined_pair_is_found(tmp_path):
-    deck = tmp_path / "benches" / "open.sp"
-    deck.parent.mkdir()
+    deck = tmp_path / "open.sp"
     deck.write_text("open loop\nxbias iref vcc 0 ib_in ib_out vcb1 vhi vlo iref high_gate high_gate cascode_gate\n"
                     "+ cascode_gate low_error low_gate molvga_bias\n")
     found, checked = unjoined(deck, cell_ports())
