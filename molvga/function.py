@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from molvga.rf import RawError, bare_name, ce_devices, read_raw, subcircuit_instances, vector
+from molvga.raw import RawError, bare_name, read_raw, vector
+from molvga.rf import ce_devices, subcircuit_instances
 
 TONE = 60e9
 RAW = "function.raw"

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from molvga import function  # noqa: E402
-from molvga.rf import RawError  # noqa: E402
+from molvga.raw import RawError  # noqa: E402
 from rawfile import write_raw  # noqa: E402
 
 SOURCE = 35.57e-3

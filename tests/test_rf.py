@@ -10,7 +10,7 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from molvga import rf  # noqa: E402
+from molvga import raw, rf  # noqa: E402
 from rawfile import write_raw  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -284,7 +284,7 @@ def test_several_plots_and_names(tmp_path):
         write_raw(path, {"v(rfin)": [0.7], "v(rfout)": [0.1]}, binary, "Operating Point")
         write_raw(path, {"frequency": frequency + 0j, "RFIN": np.full(5, 0.6 + 0.1j), "V(RfOut)": np.full(5, 0.2j)},
                   binary, append=True)
-        plots = rf.read_raw(path)
+        plots = raw.read_raw(path)
         assert [plot.name for plot in plots] == ["Operating Point", "AC Analysis"]
         found, port1, port2 = rf.port_run(path)
         assert np.array_equal(found, frequency)
@@ -326,7 +326,7 @@ FAULTS = {
 @pytest.mark.parametrize("fault", FAULTS)
 def test_garbled_binary_file(pads, tmp_path, fault):
     target = garble(copy_runs(pads, tmp_path), FAULTS[fault])
-    with pytest.raises(rf.RawError):
+    with pytest.raises(raw.RawError):
         rf.port_run(target)
     assert_script_refuses(target.parent)
 
@@ -343,7 +343,7 @@ ASCII_FAULTS = {
 @pytest.mark.parametrize("fault", ASCII_FAULTS)
 def test_garbled_ascii_file(tmp_path, fault):
     target = garble(simulate(tmp_path, "pads.cir", ascii=True), ASCII_FAULTS[fault])
-    with pytest.raises(rf.RawError):
+    with pytest.raises(raw.RawError):
         rf.port_run(target)
     assert_script_refuses(target.parent)
 
@@ -378,7 +378,7 @@ def test_unusable_sweeps(tmp_path, fault):
         write_range(tmp_path, "low", frequency[[0, 1, 3, 2, *range(4, 12)]], plain(12))
     if fault == "two AC plots":
         write_raw(target, voltages, append=True)
-    with pytest.raises(rf.RawError, match=SWEEP_FAULTS[fault]):
+    with pytest.raises(raw.RawError, match=SWEEP_FAULTS[fault]):
         rf.figures(tmp_path)
     assert_script_refuses(tmp_path)
 
@@ -399,7 +399,7 @@ def simulate_aborted(folder, deck):
                                         ("stale_port.cir", "sp_low_p1.raw and sp_low_p2.raw")])
 def test_stale_runs_from_aborted_analyses(tmp_path, deck, pair):
     folder = simulate_aborted(tmp_path, deck)
-    with pytest.raises(rf.RawError, match=pair):
+    with pytest.raises(raw.RawError, match=pair):
         rf.figures(folder)
     assert_script_refuses(folder)
 
@@ -417,7 +417,7 @@ def test_every_copied_run_is_refused(tmp_path, copied, replaced):
         assert rf.figures(tmp_path)["step_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-9)
         return
     (tmp_path / replaced).write_bytes((tmp_path / copied).read_bytes())
-    with pytest.raises(rf.RawError, match="same sweep"):
+    with pytest.raises(raw.RawError, match="same sweep"):
         rf.figures(tmp_path)
     assert_script_refuses(tmp_path)
 
@@ -519,7 +519,7 @@ OP_FAULTS = {
 def test_unusable_operating_point(tmp_path, fault):
     write_op(tmp_path, OP_CURRENTS, OP_RISES)
     OP_FAULTS[fault](tmp_path)
-    with pytest.raises(rf.RawError):
+    with pytest.raises(raw.RawError):
         rf.operating_point(tmp_path, "sp_op.raw")
     done = run_script("--dir", str(tmp_path), "--op", "sp_op.raw", "--op-only")
     assert done.returncode != 0 and not FIGURE_LINE.search(done.stdout)
