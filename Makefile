@@ -15,7 +15,7 @@ ADMITTANCE_NOTE := The g and b columns are the conductance and susceptance in mS
 SELFHEATING_NOTE := ce_out_ma and ce_in_ma are the summed collector currents of the output and input CE devices, \
   rise_out_k and rise_in_k their mean junction temperature rise above ambient, and supply_ma the VCC pin current.
 
-.PHONY: results test check signoff mismatch crossings admittance selfheating clean layout
+.PHONY: results test check signoff mismatch crossings admittance selfheating clean layout touchstone datasheet compression
 
 # TYPICAL CORNER
 # Every bench runs, and each keeps its command, output and exit status beside its folder.
@@ -94,6 +94,56 @@ selfheating: layout
 	  --title "CE currents and junction temperature rise from -20 to 85 C" --note "$(SELFHEATING_NOTE)" \
 	  > build/runs/selfheating.txt; status=$$?; \
 	  if [ $$status -le 1 ]; then cp build/runs/selfheating.txt doc/runs/selfheating.txt; cat doc/runs/selfheating.txt; fi; \
+	  exit $$status
+
+# Each level is the available power of the source in dBm, 1 dB apart around the 1 dB compression
+# point, and each corner is one signoff sim. A level takes about 5 minutes on one core.
+COMPRESSION_CORNERS := tt ss_cold
+COMPRESSION_LEVELS := -45,-40,-35,-30,-26,-23,-21,-20,-19,-18,-17,-16,-15,-14,-13,-12,-11,-10,-9
+
+compression: layout
+	@mkdir -p build/runs/compression doc/runs
+	@for corner in $(COMPRESSION_CORNERS); do \
+	  rm -rf build/runs/compression/$$corner; \
+	  run="signoff sim $(RUNS_CONFIG) compression --corner $$corner --at pin_dbm=$(COMPRESSION_LEVELS) -j $(JOBS) --out build/runs/compression/$$corner"; \
+	  $(PYTHON) -m molvga.runs revision | tee build/runs/compression/$$corner.revision; \
+	  echo "$$run" | tee build/runs/compression/$$corner.command; \
+	  $$run > build/runs/compression/$$corner.log 2>&1; echo $$? > build/runs/compression/$$corner.status; \
+	done
+	@$(PYTHON) -m molvga.compression record $(addprefix build/runs/compression/,$(COMPRESSION_CORNERS)) \
+	  --levels=$(COMPRESSION_LEVELS) --config $(RUNS_CONFIG) > build/runs/compression.txt; status=$$?; \
+	  if [ $$status -le 1 ]; then cp build/runs/compression.txt doc/runs/compression.txt; cat doc/runs/compression.txt; fi; \
+	  exit $$status
+
+# DATASHEET
+# The sparam runs of the five corners serve both the Touchstone files and the curves. The function
+# run at tt takes about 25 minutes on one core, the model run about 6.
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+touchstone: layout
+	@mkdir -p build/touchstone
+	@run="signoff sim $(CONFIG) sparam --corner $(DATASHEET_CORNERS) --samples 0 -j $(JOBS) --out build/touchstone/sparam"; \
+	  $(PYTHON) -m molvga.runs revision | tee build/touchstone/sparam.revision; \
+	  echo "$$run" | tee build/touchstone/sparam.command; \
+	  $$run > build/touchstone/sparam.log 2>&1; echo $$? > build/touchstone/sparam.status
+	@$(PYTHON) -m molvga.touchstone build/touchstone/sparam --corners $(DATASHEET_CORNERS) --out build/touchstone
+
+# Every figure is drawn even when another fails, and make then exits non-zero.
+datasheet: touchstone
+	@mkdir -p build/datasheet
+	@run="signoff sim $(CONFIG) function model --corner tt --samples 0 -j $(JOBS) --out build/datasheet/tt"; \
+	  $(PYTHON) -m molvga.runs revision | tee build/datasheet/tt.revision; \
+	  echo "$$run" | tee build/datasheet/tt.command; \
+	  $$run > build/datasheet/tt.log 2>&1; echo $$? > build/datasheet/tt.status
+	@status=0; \
+	  $(PYTHON) -m molvga.plots sparameters build/touchstone/sparam --out doc/sparameters.png || status=1; \
+	  $(PYTHON) -m molvga.plots step-phase build/touchstone/sparam --out doc/step_phase.png || status=1; \
+	  $(PYTHON) -m molvga.plots mismatch doc/runs/mismatch.txt --out doc/mismatch.png || status=1; \
+	  $(PYTHON) -m molvga.plots settling build/datasheet/tt --out doc/settling.png || status=1; \
+	  $(PYTHON) -m molvga.plots compression --record doc/runs/compression.txt --model build/datasheet/tt \
+	    --out doc/compression.png || status=1; \
+	  $(PYTHON_EXE) layout/molvga_out.py --gds build/datasheet/molvga_out.gds --png doc/molvga_out_layout.png \
+	    > build/datasheet/layout.log || status=1; \
 	  exit $$status
 
 clean:

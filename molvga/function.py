@@ -197,6 +197,8 @@ def figures(folder, off, high, low, again, periods, source_amplitude, span):
 
     power = -wave("vcc_pad") * wave("i(vsupply)") - wave("vddd_pad") * wave("i(vlogic)")
     found["pdc_mw"] = 1e3 * max(mean(time, power, windows[name]) for name in ("high", "low"))
+    for name in ("high", "low"):
+        found[f"supply_{name}_ma"] = -1e3 * mean(time, wave("i(vsupply)"), windows[name])
 
     collector_emitter = {name[4:]: values for name, values in waves.items() if name.startswith("vce_")}
     if not collector_emitter:

@@ -24,6 +24,7 @@ MISMATCH_FIGURES = [("gain_high_db", "Gain at 60 GHz, high range", "dB"),
                     ("s11_max_db", "S11, 56 to 64 GHz, both ranges", "dB"),
                     ("ce_out_ma", "Output CE collector current", "mA"),
                     ("ce_in_ma", "Input CE collector current", "mA")]
+SAMPLE_FIGURES = ["step_db", "phase_change_deg", "gain_high_db", "ce_out_ma", "ce_in_ma"]  # one column each in the sample table
 
 
 class RunsError(Exception):
@@ -79,13 +80,17 @@ def read_figures(lines):
 
 
 def read_run(folder):
-    """Figures that the deck and its post script printed in one run folder, and why the run failed, if it did."""
+    """Figures printed in one run folder, and why the run failed, if it did.
+
+    A deck prints into run.log and its post script into post.log. A command bench prints into command.log.
+    """
     folder = Path(folder)
-    log = folder / "run.log"
+    command = (folder / "command.log.cmd").is_file()
+    log = folder / ("command.log" if command else "run.log")
     if not log.is_file():
-        return Run(folder.name, {}, "no run.log")
+        return Run(folder.name, {}, f"no {log.name}")
     lines = log.read_text(errors="replace").splitlines()
-    errors = [line.strip() for line in lines if RUN_ERROR.search(line)]
+    errors = [line.strip() for line in lines if RUN_ERROR.search(line) or (command and line.startswith("error:"))]
     figures = read_figures(lines)
 
     if (folder / "post.log.cmd").is_file():
@@ -297,7 +302,7 @@ def mismatch(folder, config, bench, expected):
         raise RunsError(f"{bench_folder} holds samples beyond 1 to {expected}")
     samples = [(sample, found.get(sample, Run(str(sample), {}, "no run folder"))) for sample in range(1, expected + 1)]
 
-    needed = {name for name, _, _ in MISMATCH_FIGURES} | {row.figure for row in rows}
+    needed = {name for name, _, _ in MISMATCH_FIGURES} | set(SAMPLE_FIGURES) | {row.figure for row in rows}
     for _, run in samples:
         missing = sorted(needed - set(run.figures))
         if missing and not run.failure:
@@ -342,6 +347,14 @@ def mismatch(folder, config, bench, expected):
 
     lines += ["## Failed runs", ""]
     lines += markdown(["Sample", "Failure"], [[sample, run.failure] for sample, run in failed]) if failed else ["None."]
+    lines.append("")
+
+    # a failed sample gets n/a throughout, since whatever figures it left are not trusted
+    lines += ["## Every sample", "",
+              "The figures of each sample as its run printed them, in dB, deg and mA. A failed sample reads n/a.", ""]
+    lines += markdown(["Sample", *SAMPLE_FIGURES],
+                      [[sample, *(number(np.nan if run.failure else run.figures[name], 6) for name in SAMPLE_FIGURES)]
+                       for sample, run in samples])
     return "\n".join(lines) + "\n", not failed
 
 

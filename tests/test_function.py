@@ -155,6 +155,8 @@ def test_step_sign_follows_the_ranges(tmp_path):
 def test_power_is_a_mean_over_whole_periods(tmp_path):
     found = figures(run(tmp_path, supply_ma=40.0))
     assert found["pdc_mw"] == pytest.approx(100.0 + 1.2e-3, rel=1e-4)
+    assert found["supply_high_ma"] == pytest.approx(40.0, rel=1e-4)
+    assert found["supply_low_ma"] == pytest.approx(40.0, rel=1e-4)
 
 
 def test_vce_is_a_mean_and_not_a_peak(tmp_path):

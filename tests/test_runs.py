@@ -155,6 +155,19 @@ def test_failed_run_folders(tmp_path, fault, reason):
     assert reason in runs.read_run(folder).failure
 
 
+def test_command_bench_prints_into_its_command_log(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "command.log.cmd").write_text("python3 -m molvga.model\n")
+    (folder / "command.log").write_text("op1db_dbm = 6.2\nmodel_gain_high_db = 23.1\n")
+    run = runs.read_run(folder)
+    assert run.failure == "" and run.figures == {"op1db_dbm": 6.2, "model_gain_high_db": 23.1}
+    (folder / "command.log").write_text("op1db_dbm = 6.2\nerror: stages_tran.raw: the tone is 0.01584 V, not 0.01589 V\n")
+    assert "the tone is 0.01584 V" in runs.read_run(folder).failure
+    (folder / "command.log").unlink()
+    assert runs.read_run(folder).failure == "no command.log"
+
+
 # MISMATCH RECORD
 
 def sparam_figures(gain, step, ce_out, s11=-12.0):
@@ -219,6 +232,17 @@ def test_mismatch_sample_with_a_garbled_figure_fails(tmp_path):
     post.write_text(post.read_text().replace("step_db = 12.1", "step_db = 12.1.0"))
     text, complete = runs.mismatch(folder, "signoff/molvga.toml", "sparam", 2)
     assert not complete and "| 2 | no step_db |" in text
+
+
+def test_mismatch_lists_every_sample(tmp_path):
+    values = [(13.0, 12.7, 22.0), (15.0, 12.0, 23.5)]
+    folder = mismatch_folder(tmp_path, values, failed=[3])
+    text, _ = runs.mismatch(folder, "signoff/molvga.toml", "sparam", 4)
+    table = text.split("## Every sample\n")[1]
+    rows = [line for line in table.splitlines() if re.match(r"^\| \d", line)]
+    assert "| Sample | step_db | phase_change_deg | gain_high_db | ce_out_ma | ce_in_ma |" in table
+    assert rows == ["| 1 | 12.7 | 5 | 13 | 22 | 9 |", "| 2 | 12 | 5 | 15 | 23.5 | 9 |",
+                    "| 3 | n/a | n/a | n/a | n/a | n/a |", "| 4 | n/a | n/a | n/a | n/a | n/a |"]
 
 
 def test_mismatch_refuses_a_missing_record(tmp_path):

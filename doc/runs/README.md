@@ -8,7 +8,7 @@ same revision gives the same record.
 
 | Record | Target | Contents |
 |---|---|---|
-| mismatch.txt | `make mismatch` | 300 mismatch samples of the sparam bench at tt: mean, sigma, least and greatest of gain, step, phase, S11 and both CE currents, every sample outside a row of `signoff/molvga.toml`, stretch misses apart, and every failed sample |
+| mismatch.txt | `make mismatch` | 300 mismatch samples of the sparam bench at tt: mean, sigma, least and greatest of gain, step, phase, S11 and both CE currents, every sample outside a row of `signoff/molvga.toml`, stretch misses apart, every failed sample, and a table of the step, phase change, gain and CE currents of each sample |
 | crossings.txt | `make crossings` | the bias, range, sparam and noise benches at tt and at six points beyond the locked corners, with every row judged at each point and the figures of each bench side by side |
 | admittance.txt | `make admittance` | the admittance looking into OUT of molvga_out at 60 GHz in both ranges, and that of the output coil cell with its load |
 | selfheating.txt | `make selfheating` | output and input CE currents, their junction temperature rise and the VCC current from -20 to 85 C at tt |
