@@ -15,7 +15,7 @@ ADMITTANCE_NOTE := The g and b columns are the conductance and susceptance in mS
 SELFHEATING_NOTE := ce_out_ma and ce_in_ma are the summed collector currents of the output and input CE devices, \
   rise_out_k and rise_in_k their mean junction temperature rise above ambient, and supply_ma the VCC pin current.
 
-.PHONY: results test check signoff mismatch crossings admittance selfheating clean layout touchstone datasheet compression
+.PHONY: results test check signoff mismatch crossings admittance selfheating clean layout touchstone datasheet compression op1db-attempts
 
 # TYPICAL CORNER
 # Every bench runs, and each keeps its command, output and exit status beside its folder.
@@ -113,6 +113,33 @@ compression: layout
 	@$(PYTHON) -m molvga.compression record $(addprefix build/runs/compression/,$(COMPRESSION_CORNERS)) \
 	  --levels=$(COMPRESSION_LEVELS) --config $(RUNS_CONFIG) > build/runs/compression.txt; status=$$?; \
 	  if [ $$status -le 1 ]; then cp build/runs/compression.txt doc/runs/compression.txt; cat doc/runs/compression.txt; fi; \
+	  exit $$status
+
+# OP1DB ATTEMPTS
+# Each patch under signoff/runs/attempts/ is applied to a clone of the last commit, whose model
+# bench then runs at tt and at ss_hot, the corner of least OP1dB.
+ATTEMPTS := $(basename $(notdir $(wildcard signoff/runs/attempts/*.patch)))
+ATTEMPT_CORNERS := tt,ss_hot
+ATTEMPTS_NOTE := op1db_dbm is the model's output 1 dB compression point, gain_high_db the whole amplifier's 60 GHz gain \
+  on transistors, and op_supply_ma the VCC pin current at its operating point in the high range. Power at tt is \
+  2.5 V times that current, against the 110 mW limit.
+
+op1db-attempts: layout
+	@mkdir -p build/attempts doc/runs
+	@for name in $(ATTEMPTS); do \
+	  tree=build/attempts/$$name.tree; rm -rf $$tree build/attempts/$$name; \
+	  cp signoff/runs/attempts/$$name.patch build/attempts/$$name.patch; \
+	  git clone -q . $$tree && git -C $$tree apply $(CURDIR)/signoff/runs/attempts/$$name.patch \
+	    && $(MAKE) -C $$tree layout > build/attempts/$$name.layout.log 2>&1 || exit 2; \
+	  run="signoff sim signoff/molvga.toml model --corner $(ATTEMPT_CORNERS) -j $(JOBS) --out $(CURDIR)/build/attempts/$$name"; \
+	  (cd $$tree && $(PYTHON) -m molvga.runs revision) | tee build/attempts/$$name.revision; \
+	  echo "$$run" | tee build/attempts/$$name.command; \
+	  (cd $$tree && $$run) > build/attempts/$$name.log 2>&1; echo $$? > build/attempts/$$name.status; \
+	done
+	@$(PYTHON) -m molvga.runs attempts $(addprefix build/attempts/,$(ATTEMPTS)) --bench model --target op1db-attempts \
+	  --title "Attempts on the output 1 dB compression point at ss_hot" --note "$(ATTEMPTS_NOTE)" \
+	  > build/attempts/op1db_attempts.txt; status=$$?; \
+	  if [ $$status -le 1 ]; then cp build/attempts/op1db_attempts.txt doc/runs/op1db_attempts.txt; cat doc/runs/op1db_attempts.txt; fi; \
 	  exit $$status
 
 # DATASHEET

@@ -410,6 +410,17 @@ def amplifier_s21(folder):
     return found
 
 
+def supply_current(path):
+    """VCC pin current (mA) at the whole amplifier's operating point."""
+    plots = [plot for plot in read_raw(path) if plot.name.lower() == "operating point"]
+    if len(plots) != 1:
+        raise RawError(f"{path}: {len(plots)} operating points, not one")
+    values = vector(plots[0], "i(vsupply)").real
+    if len(values) != 1 or not np.isfinite(values[0]):
+        raise RawError(f"{path}: i(vsupply) is not one finite value")
+    return float(-1e3 * values[0])
+
+
 def model_s21(matrices):
     return {range_name: s21(cascade(matrices["mn_in"], matrices["in"], matrices["mn_mid"],
                                     matrices[f"out_{range_name}"], matrices[f"mn_out_{range_name}"]))
@@ -657,7 +668,7 @@ def figures(runs):
     matrices = block_matrices(runs.folder)
     model = model_s21(matrices)
 
-    found = {}
+    found = {"op_supply_ma": supply_current(runs.folder / "amp_op_high.raw")}
     for range_name in ("high", "low"):
         found[f"model_gain_{range_name}_db"] = float(at_centre(db(model[range_name])))
         found[f"gain_{range_name}_db"] = float(at_centre(db(transistors[range_name])))

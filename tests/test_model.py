@@ -288,3 +288,12 @@ def test_reactance_lines():
     assert capacitor == pytest.approx(1 / (2 * np.pi * 60e9 * 10))
     inductor = float(model.reactance("x", "a", "b", 20.0).split()[-1])
     assert inductor == pytest.approx(20 / (2 * np.pi * 60e9))
+
+
+def test_supply_current_from_the_operating_point(tmp_path):
+    path = tmp_path / "amp_op_high.raw"
+    write_raw(path, {"v(vcc)": np.array([2.5]), "i(vsupply)": np.array([-0.04])}, plotname="Operating Point")
+    assert model.supply_current(path) == pytest.approx(40.0)
+    write_raw(path, {"v(vcc)": np.array([2.5])}, plotname="Operating Point")
+    with pytest.raises(RawError):
+        model.supply_current(path)
