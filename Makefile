@@ -130,7 +130,7 @@ op1db-attempts: layout
 	  tree=build/attempts/$$name.tree; rm -rf $$tree build/attempts/$$name; \
 	  cp signoff/runs/attempts/$$name.patch build/attempts/$$name.patch; \
 	  git clone -q . $$tree && git -C $$tree apply $(CURDIR)/signoff/runs/attempts/$$name.patch \
-	    && $(MAKE) -C $$tree layout > build/attempts/$$name.layout.log 2>&1 || exit 2; \
+	    && (cd $$tree && $(PYTHON_EXE) layout/molvga_out.py) > build/attempts/$$name.layout.log 2>&1 || exit 2; \
 	  run="signoff sim signoff/molvga.toml model --corner $(ATTEMPT_CORNERS) -j $(JOBS) --out $(CURDIR)/build/attempts/$$name"; \
 	  (cd $$tree && $(PYTHON) -m molvga.runs revision) | tee build/attempts/$$name.revision; \
 	  echo "$$run" | tee build/attempts/$$name.command; \
