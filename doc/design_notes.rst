@@ -274,6 +274,30 @@ Half-degeneration fault lost at ff_hot
   committed circuit with the patch applied). Its mismatch draws at ff_hot still lose the
   operating point in 8 of 20.
 
+Block runs lost at the hot corners
+  The model's block runs first started from nothing, like every bench. At ss_hot and ff_hot a
+  sensitivity run (one pair's devices at 1.1 times their area) lost its operating point, and so
+  did the model run with the doubled mirror reference at ss_hot. Opening the amplifier at b2
+  moves no DC node, so every block run now starts from the whole amplifier's operating point
+  in the same range at the same corner (``.nodeset`` on every node, thermal nodes included).
+  Both hot corners then converge, ff_hot through gmin stepping at each analysis. The whole
+  amplifier's own run still starts from nothing and stays under ``op_extracted``.
+
+Compression runs too slow
+  With both halves in one transient, nine to twelve drive levels took about 8 minutes at tt,
+  and the model bench runs at five corners and again under the planted fault. Each half now
+  runs alone, the input half without the output stage (its heaviest part), which brings the
+  bench to about 5 to 6 minutes. The trapezoidal method with 1 ps steps was tried and was no
+  faster, and its sampling read the tone 1.1% low.
+
+Output compression at ss_hot
+  The model gives 2.9 dBm of OP1dB at ss_hot against the 4 dBm limit. The gain there is 17 dB,
+  6 dB below tt, and both stages take about 0.5 dB of the 1 dB at the compression point, so
+  the output reaches 1 dB of compression at a low power. Three attempts on copies, each a bias
+  change within the 110 mW supply limit, stay below the limit at ss_hot: the input CE at
+  12 mA, the output CE at 28 mA, and both raised together (``make op1db-attempts``, record
+  ``doc/runs/op1db_attempts.txt``). The row stays pending with its figure.
+
 Bias bench lost at zero supply
   After the span capacitor went in, the bias bench lost its operating point at tt and with the
   passives at wcs and at bcs in the crossing runs. The bench ramped VCC from zero, so its

@@ -259,9 +259,14 @@ simulated in that review.
        only to 0.67 to 0.77 of nominal, so the planted fault aimed at the model's OP1dB may
        pass when the stage is voltage limited.
      - serious
-     - Not built yet. The pending row of the fault names the stronger slip the review proposes
-       (the IB_OUT source at half its width, which halves the CE current at every corner).
-     - Pending ``fault_mirror_area``
+     - The planted fault is the stronger slip the review proposes, the IB_OUT source at half its
+       width, which halves the CE current at every corner. A model run with both reference
+       draws of the output mirror at Nx=2 (schematic view of molvga_out, ``signoff sim`` of the
+       model bench at ss_cold, on a copy of the cell outside the repository) gave 4.94 dBm,
+       above the 4 dBm limit, at the corner of least OP1dB among those where the circuit meets
+       the row. The doubled reference would fail the row only at ss_hot, where the circuit
+       without it already misses (pending row ``op1db``), so it would show nothing.
+     - Fault ``output_source_half_width`` (``spec:op1db``)
    * - 3
      - The 0 V and 0 A loop probe between IB_OUT and IB_OUT_SENSE is an ideal source between
        two of the IP's blocks.

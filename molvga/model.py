@@ -692,6 +692,9 @@ def figures(runs):
     # noise and compression of each half, between its real source and load
     emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.array(LEVELS_DBM) / 10))
     drive = emf * abs(first_gain * coupling)
+    check = echoed(runs.simulate("noise_check", "noise_check.inc"), ("rsil_noise_ratio",))
+    if abs(check["rsil_noise_ratio"] - 1) > 0.02:
+        raise ModelError(f"rsil thermal noise is {check['rsil_noise_ratio']:.3f} of 4kTR, so .noise cannot be trusted")
     noise = {}
     for half, lines in (("input", input_drive(load, emf)), ("output", output_drive(source, drive))):
         (runs.folder / f"{half}_half.sp").write_text(opened_amplifier(half=half))
@@ -699,10 +702,7 @@ def figures(runs):
         (runs.folder / f"stage_{half}_drive.sp").write_text(lines)
         includes = f".include {runs.folder / f'{half}_half.sp'}\n.include {runs.folder / f'{half}_nodeset.sp'}"
         log = runs.simulate(f"stage_{half}", f"stage_{half}.inc", extra=includes)
-        echoes = echoed(log, ("rsil_noise_ratio", "input_noise"))
-        if abs(echoes["rsil_noise_ratio"] - 1) > 0.02:
-            raise ModelError(f"rsil thermal noise is {echoes['rsil_noise_ratio']:.3f} of 4kTR, so .noise cannot be trusted")
-        noise[half] = echoes["input_noise"] ** 2
+        noise[half] = echoed(log, ("input_noise",))["input_noise"] ** 2
     factors = [noise_factor(noise["input"], Z0), noise_factor(noise["output"], source.real)]
     found["model_nf_db"] = float(10 * np.log10(friis(factors, [float(available_gain(first, Z0))])))
 

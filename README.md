@@ -27,12 +27,13 @@ current, and with it the input match, is the same in both ranges.
 
 The output stage molvga_out is drawn (`layout/molvga_out.py`) and every row of
 `signoff/molvga.toml` is judged with it extracted (capacitance only); the other cells are
-simulated from their schematics. The extracted columns come from the `signoff run
-signoff/molvga.toml` run of revision 4b79371. The schematic column comes from `signoff sim
+simulated from their schematics. The extracted and model columns come from the `signoff run
+signoff/molvga.toml` run of revision 41dc154. The schematic column comes from `signoff sim
 signoff/molvga.toml sparam noise bias_loop --schematic --samples 0` at the same five corners on
-revision 1714c27, whose circuit is the same; the function bench was not run on the schematic.
-Typical is tt, 2.5 V, 27 C; the worst is over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) and, where marked, over 20 fixed-seed mismatch samples at tt.
+revision 1714c27, whose circuit is the same; the function and model benches were not run on the
+schematic. Typical is tt, 2.5 V, 27 C; the worst is over the five corners (tt, ss_cold, ss_hot,
+ff_cold, ff_hot) and, where marked, over 20 fixed-seed mismatch samples at tt. The datasheet,
+`doc/datasheet.rst`, gives the curves and the figures per corner.
 
 | Figure | Limit | Extracted, typical | Extracted, worst | Schematic, worst | Bench |
 |---|---|---|---|---|---|
@@ -47,8 +48,8 @@ ff_hot) and, where marked, over 20 fixed-seed mismatch samples at tt.
 | Transient gain from power-up, high range | at least 14 dB | 22.8 dB | | not run | function |
 | Transient range step | 12.0 ± 0.6 dB | 12.10 dB | 11.93 dB (ss_hot) | not run | function |
 | Phase margin of the bias loops | at least 45 deg | 61.8 deg | 58.1 deg (ss_hot) | 58.2 deg (ss_hot) | bias_loop |
-| Output 1 dB compression, from the model | at least 4 dBm | not built | | | model |
-| Model against transistors | at most 0.5 dB | not built | | | model |
+| Output 1 dB compression, from the model | at least 4 dBm | 7.9 dBm | 2.9 dBm (ss_hot), missed | | model |
+| Model against transistors | at most 0.5 dB | 0.03 dB | 0.05 dB (ff_cold) | | model |
 | S11, 56 to 64 GHz (stretch) | below -10 dB | -9.1 dB, missed | -6.1 dB (ff_cold), missed | -6.1 dB (ff_cold), missed | sparam |
 | Noise figure at 60 GHz (stretch) | below 8 dB | 4.0 dB | 5.9 dB (ss_hot) | 5.5 dB (ss_hot); ff_hot lost its operating point | noise |
 
@@ -65,6 +66,12 @@ Rows of our own (extracted core):
 | power_up_vce, highest Vce of a conducting HBT at power-up (stretch) | at most 1.6 V | 2.26 V, missed | 2.39 V (ff_cold), missed | function |
 | step of molvga_out alone (`signoff/molvga_out.toml`, SIGNOFF PASS) | 12.0 ± 0.6 dB | 12.11 dB | 11.95 dB (ss_hot), 12.18 dB (ff_hot) | out |
 
+The output 1 dB compression point misses its limit at ss_hot, where the gain is 17 dB and both
+stages compress about equally. Three attempts within the 110 mW supply limit stay below 4 dBm
+there (`make op1db-attempts`), so the row stands in `signoff/pending` with its figure. The model
+is also optimistic: a transistor power sweep (`make compression`) gives 6.0 dBm at tt against the
+model's 7.9 dBm, and 5.3 dBm at ss_cold against 5.8 dBm.
+
 The branch rows (step and phase with the collector-tree branches skewed) stand in the pending
 list: Magic extracts no inductance, and the layout script holds the eight branches equal instead.
 The drawn core covers 70,830 um2 (`molvga_out.area_um2`). What is not met or not built yet is
@@ -74,7 +81,8 @@ ngspice does not find the operating point of the whole circuit at every point (p
 `op_extracted`). All 300 mismatch draws at tt converge, but the self-heating sweep loses 10 C,
 20 draws at ff_hot lose 7, and the planted fault with the range selects swapped loses tt. Every
 start that converges gives the same figures, and no circuit change tried so far removes the lost
-points without moving them elsewhere (see `doc/design_notes.rst`).
+points without moving them elsewhere (see `doc/design_notes.rst`). The model's block runs start
+from the whole amplifier's operating point and converge at every corner.
 
 ![molvga_out drawn](doc/molvga_out_layout.png)
 
@@ -128,8 +136,12 @@ length and widths of each collector-tree branch, failing unless all eight are eq
 | `make crossings` | the bias, range, sparam and noise benches at seven points beyond the corners, recorded in `doc/runs/crossings.txt` |
 | `make admittance` | the admittance at OUT of molvga_out alone in both ranges, recorded in `doc/runs/admittance.txt` |
 | `make selfheating` | CE currents and junction rise from -20 to 85 C, recorded in `doc/runs/selfheating.txt` |
+| `make compression` | a power sweep of the whole amplifier at 60 GHz at tt and ss_cold, recorded in `doc/runs/compression.txt` |
+| `make op1db-attempts` | the model at tt and ss_hot on clones patched with each attempt under `signoff/runs/attempts/`, recorded in `doc/runs/op1db_attempts.txt` |
+| `make touchstone` | the sparam bench at the five corners, written as `build/touchstone/molvga_CORNER_RANGE.s2p` |
+| `make datasheet` | the runs behind the datasheet curves, then every PNG in `doc/` |
 
-The four recorded runs take longer than CI allows; each record names its command, exit status and
+The recorded runs take longer than CI allows; each record names its command, exit status and
 revision, failed runs included. `.ci/run` installs the Python packages of `requirements.txt`
 (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`.
 
@@ -143,14 +155,37 @@ The benches are plain ngspice decks in `benches/`. Each feeds IREF from a 100 uA
 | noise | .noise at 60 GHz in the high range, with a check that rsil makes thermal noise |
 | bias_loop | Tian's loop gain of the beta-helper mirrors and the rail loops, on a copy of the top level with a probe between the two ports of each loop |
 | out | molvga_out alone between its real source and its output coil and 50 ohm, both ranges |
+| model | the model's block runs and the whole amplifier at 60 GHz (a command bench, `molvga/model.py`) |
+| compression | one input level of the power sweep (`make compression`) |
 | admittance, selfheating | the recorded runs above |
 | bias, range | the bias and range cells alone, for the crossing runs |
 
 ## Model
 
-The Python model is not built yet. It will cascade the two-ports of the input match, the input
-stage, the interstage, the output stage in each range and the output match, each simulated as a
-block at the same corner with the whole circuit's supply network. Output compression will not be
-fitted to the output stage alone: the compression of both stages is fitted at each corner, each
-with its real source and load, and the two are cascaded to find the input power at which the
-total gain has dropped by 1 dB.
+`molvga/model.py` is the amplifier's model, run by the command bench `model` at every corner.
+It opens the top level between the interstage and the output stage, with a 0 V sense source at
+every block port, so that each half sits between its real source and load with the whole
+circuit's bias and supply network. AC runs that drive each half from either end give the ABCD
+matrix of every block: the input match, the input stage, the interstage, and the output stage and
+output match in each range. Their cascade gives gain and phase at 60 GHz in each range, the step
+and the phase change. The bench also runs the whole amplifier and prints `gain_error_db`, the
+larger model-to-transistor gain difference of the two ranges. Every block run starts from the
+whole amplifier's operating point in the same range (`.nodeset`), since opening the amplifier at
+b2 moves no DC node.
+
+- Noise: .noise of each half at 60 GHz, referred to a noiseless source (50 ohm for the input half,
+  the input half's output impedance for the output half), cascaded with the input half's
+  available gain.
+- Compression: a transient of each half at 60 GHz through nine drive levels of 0.6 ns, from
+  -32 to -8.5 dBm available at RFIN. The input half is loaded by the output stage's input
+  impedance and the output half is driven through the input half's output impedance, both
+  written as a resistor and a capacitor or coil at 60 GHz from the AC runs. Each half's gain
+  against its drive is interpolated in the square of the amplitude, and the two are cascaded to
+  the input power at which the total gain has fallen 1 dB. `op1db_dbm` is the output power there.
+- Mismatch (at tt, where the 300-sample record stands): five sensitivity runs with one pair's
+  signal or dump side at 1.1 times its area, or one degeneration 10% longer, give the step and
+  phase sigma from the kit's sigmas (5% for the four draws of a side, 1.2% for rsil).
+
+The model's own arithmetic has pytest cases (`tests/test_model.py`): two attenuators in cascade,
+a cubic stage whose 1 dB point is known in closed form, two stages in both orders, block matrices
+recovered from two runs, and missing, garbled or failed block runs, which must fail.
