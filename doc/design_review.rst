@@ -110,9 +110,11 @@ Second set of cases
    * - 2
      - OP1dB fitted to the output stage alone leaves out the compression of stage 1.
      - serious
-     - The model will fit both stages at each corner with their real source and load, and
-       cascade them.
-     - Not built: listed in the pending list as ``model_op1db_both_stages``.
+     - The model fits both halves at each corner between their real source and load (the input
+       half into the output stage's input impedance, the output half from the input half's output
+       impedance) and cascades them. At ss_hot the two take about 0.5 dB each at the 1 dB point.
+     - Row ``op1db`` (model bench); pytest cases of two stages in both orders in
+       ``tests/test_model.py``
 
 Review of the first whole circuit
 ---------------------------------
@@ -259,14 +261,18 @@ simulated in that review.
        only to 0.67 to 0.77 of nominal, so the planted fault aimed at the model's OP1dB may
        pass when the stage is voltage limited.
      - serious
-     - The planted fault is the stronger slip the review proposes, the IB_OUT source at half its
-       width, which halves the CE current at every corner. A model run with both reference
-       draws of the output mirror at Nx=2 (schematic view of molvga_out, ``signoff sim`` of the
-       model bench at ss_cold, on a copy of the cell outside the repository) gave 4.94 dBm,
-       above the 4 dBm limit, at the corner of least OP1dB among those where the circuit meets
-       the row. The doubled reference would fail the row only at ss_hot, where the circuit
-       without it already misses (pending row ``op1db``), so it would show nothing.
-     - Fault ``output_source_half_width`` (``spec:op1db``)
+     - A model run with both reference draws of the output mirror at Nx=2 (schematic view of
+       molvga_out, ``signoff sim`` of the model bench at ss_cold on a copy of the cell outside the
+       repository) gave 4.94 dBm, above the 4 dBm limit, at the corner of least OP1dB among those
+       where the circuit meets the row. The slip the review proposed, the IB_OUT source at half
+       its width, was planted first: in ``signoff run`` at 41dc154 it moved the model's OP1dB only
+       from 7.9 to 6.9 dBm at tt and raised it at ff_cold and ff_hot, since the input stage takes
+       half of the compression, and at ss_cold the faulted copy's lowest drive level no longer
+       stood for small signal. The planted fault is now the diode-connected pMOS that sets both
+       stage currents, drawn at twice its width: on copies of the bias cell the model gives 2.2
+       dBm at tt and -1.4 dBm at ss_cold with it. While the row misses at ss_hot without any
+       fault, signoff counts no catch, and the fault stands in the pending list.
+     - Fault ``source_reference_double_width`` (``spec:op1db``)
    * - 3
      - The 0 V and 0 A loop probe between IB_OUT and IB_OUT_SENSE is an ideal source between
        two of the IP's blocks.

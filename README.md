@@ -126,6 +126,13 @@ LVS and extraction of the drawn core, and the step of molvga_out alone on the be
 simulates first runs `make layout`, which writes `build/gds/molvga_out.gds` and prints the drawn
 length and widths of each collector-tree branch, failing unless all eight are equal.
 
+The planted faults are patches under `tests/faults/`, which signoff applies to a copy of the
+project: RSEL and RSELB swapped at the range cell (row gain), one fixed pair's degeneration drawn
+at half length (row step), the stage-current reference pMOS at twice its width (row op1db), and one
+dump collector drawn to OUT (LVS of `signoff/molvga_out.toml`). The first stands in the pending
+list because its copy loses its operating point at tt. The third stands there because the op1db
+row already misses at ss_hot without it, so signoff counts no catch.
+
 | Command | What it does |
 |---|---|
 | `make` | runs every bench once at the typical corner and prints the results table |
