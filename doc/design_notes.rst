@@ -298,6 +298,13 @@ Output compression at ss_hot
   12 mA, the output CE at 28 mA, and both raised together (``make op1db-attempts``, record
   ``doc/runs/op1db_attempts.txt``). The row stays pending with its figure.
 
+Lowest drive level in the faulted copy
+  The model takes its lowest drive level (-32 dBm) as small signal and stops when the next one
+  (-27 dBm) differs from it by more than 0.05 dB. With the planted fault (both CE currents
+  halved) the input half at ff_cold compresses by 0.051 dB at -27 dBm, so that run stopped with
+  an error (CI run of 1287180). The circuit itself stays within 0.02 dB there. Starting the
+  levels lower would mend it and was not done, so the fault's run at ff_cold gives no figure.
+
 Bias bench lost at zero supply
   After the span capacitor went in, the bias bench lost its operating point at tt and with the
   passives at wcs and at bcs in the crossing runs. The bench ramped VCC from zero, so its
