@@ -302,8 +302,9 @@ Lowest drive level in the faulted copy
   The model takes its lowest drive level (-32 dBm) as small signal and stops when the next one
   (-27 dBm) differs from it by more than 0.05 dB. With the planted fault (both CE currents
   halved) the input half at ff_cold compresses by 0.051 dB at -27 dBm, so that run stopped with
-  an error (CI run of 1287180). The circuit itself stays within 0.02 dB there. Starting the
-  levels lower would mend it and was not done, so the fault's run at ff_cold gives no figure.
+  an error (CI run of 1287180). The circuit itself stays inside the check there, but only just
+  (0.027 dB in the input half and 0.043 dB in the output half). Starting the levels lower would
+  mend it and was not done, so the fault's run at ff_cold gives no figure.
 
 Bias bench lost at zero supply
   After the span capacitor went in, the bias bench lost its operating point at tt and with the
