@@ -11,7 +11,8 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from molvga.raw import RawError, bare_name, read_raw, vector
-from molvga.rf import instance, statements
+from molvga.function import phasor
+from molvga.rf import db, instance, phase_change_deg, phase_deg, statements
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "ip" / "molvga.sp"
@@ -95,14 +96,6 @@ def available_gain(abcd, source):
     if np.any(output.real <= 0) or np.any(np.real(source) <= 0):
         raise ModelError("available gain needs a source and an output impedance with positive real parts")
     return np.real(source) * np.abs(open_voltage_gain(abcd, source)) ** 2 / output.real
-
-
-def db(values):
-    return 20 * np.log10(np.abs(values))
-
-
-def phase_change_deg(high, low):
-    return float(abs((np.degrees(np.angle(high / low)) + 180) % 360 - 180))
 
 
 def at_centre(values, frequencies=FREQUENCIES):
@@ -209,11 +202,6 @@ def one_db_input(stages, couplings, drop_db=COMPRESSION_DB):
     if below == 0:
         raise ModelError("the cascade is already compressed at the lowest level")
     return brentq(shortfall, grid[below - 1], grid[below], xtol=1e-12 * grid[below], rtol=1e-10)
-
-
-def dbm(amplitude, resistance=Z0):
-    """Power in dBm of a sine of peak amplitude across resistance."""
-    return 10 * np.log10(np.asarray(amplitude) ** 2 / (2 * resistance) / 1e-3)
 
 
 def available_dbm(emf, resistance=Z0):
@@ -609,7 +597,6 @@ def output_drive(source, amplitudes):
 
 def tone_gains(path, source, output, amplitudes, start):
     """Complex gain from the tone source to output at each level, and how far it still moved in the level."""
-    from molvga.function import phasor  # the function bench's Fourier integral over whole periods
     plots = [plot for plot in read_raw(path) if any(key.lower() == "time" for key in plot.vectors)]
     if len(plots) != 1:
         raise RawError(f"{path}: {len(plots)} transient plots, not one")
@@ -674,7 +661,8 @@ def figures(runs):
         found[f"gain_{range_name}_db"] = float(at_centre(db(transistors[range_name])))
     found["gain_error_db"] = max(abs(found[f"model_gain_{name}_db"] - found[f"gain_{name}_db"]) for name in ("high", "low"))
     found["model_step_db"] = found["model_gain_high_db"] - found["model_gain_low_db"]
-    found["model_phase_change_deg"] = phase_change_deg(at_centre(model["high"]), at_centre(model["low"]))
+    found["model_phase_change_deg"] = float(phase_change_deg(phase_deg(at_centre(model["high"])),
+                                                             phase_deg(at_centre(model["low"]))))
     if os.environ.get("SIGNOFF_CORNER") == MISMATCH_CORNER:
         found.update(mismatch_sigmas(runs, matrices, opened))
 
@@ -735,6 +723,9 @@ def main(argv=None):
         found = figures(Runs.from_environment())
     except (ModelError, RawError) as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    if not all(np.isfinite(list(found.values()))):
+        print(f"error: not finite: {', '.join(name for name, value in found.items() if not np.isfinite(value))}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

@@ -161,7 +161,6 @@ def test_lowest_level_already_compressing_fails():
 
 def test_power_units():
     assert model.available_dbm(np.sqrt(8 * Z0 * 1e-3)) == pytest.approx(0.0)
-    assert model.dbm(np.sqrt(2 * Z0 * 1e-3)) == pytest.approx(0.0)
 
 
 # BLOCK RUNS
