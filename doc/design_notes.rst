@@ -306,6 +306,27 @@ Lowest drive level in the faulted copy
   (0.027 dB in the input half and 0.043 dB in the output half). Starting the levels lower would
   mend it and was not done, so the fault's run at ff_cold gives no figure.
 
+Model optimistic on compression
+  The model reads OP1dB 1.9 dB above the transistor sweep at tt (7.9 against 6.0 dBm) and
+  0.6 dB above it at ss_cold (5.8 against 5.3 dBm; ``make compression``). Its drive levels last
+  0.6 ns and the gain of both halves is still falling at the end of each (by up to 0.18 dB
+  between windows), while the sweep holds a level 8 ns, where the gain moves by at most
+  0.04 dB up to the 1 dB point. Longer levels would cost CI time in every model run. Not mended;
+  the datasheet gives both figures.
+
+First OP1dB fault too weak
+  The IB_OUT source at half its width, the slip first planted for the model, moved OP1dB only
+  from 7.9 to 6.9 dBm at tt and raised it at ff_cold and ff_hot, because the input stage takes
+  half of the compression (``signoff run`` at 41dc154). The planted fault is now the stage
+  current reference at twice its width, which halves both CE currents.
+
+Gear damping in the compression sweep
+  With the configuration's gear integration, the sweep read the gain at -40 dBm 0.28 dB low at tt
+  against the AC run. The compression bench sets the trapezoidal method, which agrees within
+  0.06 dB and runs faster. The model's own transients keep gear and normalise each stage to its
+  lowest level, so the offset (0.29 dB at tt, ``tran_gain_error_db``) cancels from the
+  compression.
+
 Bias bench lost at zero supply
   After the span capacitor went in, the bias bench lost its operating point at tt and with the
   passives at wcs and at bcs in the crossing runs. The bench ramped VCC from zero, so its
