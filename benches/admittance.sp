@@ -1,6 +1,7 @@
 molvga admittance: admittance looking into OUT of molvga_out in both ranges at 60 GHz
 .include ip/molvga_bias.sp
 .include ip/molvga_out.sp
+.include ip/molvga_mn_mid.sp
 .include ip/molvga_mn_out.sp
 
 * SUPPLY THROUGH A BOND WIRE
@@ -16,10 +17,12 @@ riref vcc_pad iref 1meg
 xbias iref vcc_cell 0 ib_in ib_out vcb1 vhi vlo iref high_gate high_gate cascode_gate cascode_gate low_gate low_gate molvga_bias
 rib_in ib_in 0 500
 
-* SOURCE: 50 OHM THROUGH A DC BLOCK, NO DRIVE
+* SOURCE: 50 OHM THROUGH A DC BLOCK, NO DRIVE AND THE INTERSTAGE
+* The interstage holds the choke that feeds the CE base.
 vport source 0 dc 0 ac 0
 rport source port 50
-xcblock port in cap_cmim w=36.5u l=36.5u
+xcblock port drive cap_cmim w=36.5u l=36.5u
+xmnmid drive in vcc_cell 0 bias molvga_mn_mid
 
 * RANGE SELECTS, HIGH RANGE FIRST
 vsel rsel 0 {vdd}
@@ -27,7 +30,7 @@ vselb rselb 0 0
 
 * OUTPUT COIL CELL AND LOAD
 * The test current enters the joint; vout_probe carries what flows into OUT alone.
-xdut in out vcc_cell 0 ib_out ib_out vhi vlo rsel rselb molvga_out
+xdut in out vcc_cell 0 ib_out ib_out vhi vlo rsel rselb bias molvga_out
 vout_probe joint out dc 0
 xmnout joint rfout vcc_cell 0 molvga_mn_out
 rload rfout 0 50

@@ -7,10 +7,10 @@ molvga bias_loop: phase margin of every bias loop, Tian's method
 .subckt molvga_loops RFIN RFOUT VCC VDDD GND IREF RANGE
 xbias IREF VCC GND ib_in ib_out vcb1 vhi vlo helper_gate high_error high_gate cascode_error cascode_gate low_error low_gate molvga_bias
 xrange RANGE VDDD VCC GND rsel rselb molvga_range
-xmnin RFIN b1 GND molvga_mn_in
-xin b1 c1 VCC GND ib_in in_gate vcb1 molvga_in
-xmnmid c1 b2 VCC GND molvga_mn_mid
-xout b2 c2 VCC GND ib_out out_gate vhi vlo rsel rselb molvga_out
+xmnin RFIN b1 GND bias_in molvga_mn_in
+xin b1 c1 VCC GND ib_in in_gate vcb1 bias_in molvga_in
+xmnmid c1 b2 VCC GND bias_out molvga_mn_mid
+xout b2 c2 VCC GND ib_out out_gate vhi vlo rsel rselb bias_out molvga_out
 xmnout c2 RFOUT VCC GND molvga_mn_out
 
 vloop_helper IREF helper_gate dc 0 ac 0

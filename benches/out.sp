@@ -1,5 +1,6 @@
 molvga out: range step of the output stage alone at 60 GHz
 .include ip/molvga_bias.sp
+.include ip/molvga_mn_mid.sp
 .include ip/molvga_mn_out.sp
 
 * SUPPLY THROUGH A BOND WIRE
@@ -15,16 +16,18 @@ riref vcc_pad iref 1meg
 xbias iref vcc_cell 0 ib_in ib_out vcb1 vhi vlo iref high_gate high_gate cascode_gate cascode_gate low_gate low_gate molvga_bias
 rib_in ib_in 0 500
 
-* SOURCE: 50 OHM THROUGH A DC BLOCK
+* SOURCE: 50 OHM THROUGH A DC BLOCK AND THE INTERSTAGE
+* The interstage holds the choke that feeds the CE base.
 vport source 0 dc 0 ac 1
 rport source port 50
-xcblock port in cap_cmim w=36.5u l=36.5u
+xcblock port drive cap_cmim w=36.5u l=36.5u
+xmnmid drive in vcc_cell 0 bias molvga_mn_mid
 
 * RANGE SELECTS, HIGH RANGE FIRST
 vsel rsel 0 {vdd}
 vselb rselb 0 0
 
-xdut in c2 vcc_cell 0 ib_out ib_out vhi vlo rsel rselb molvga_out
+xdut in c2 vcc_cell 0 ib_out ib_out vhi vlo rsel rselb bias molvga_out
 xmnout c2 rfout vcc_cell 0 molvga_mn_out
 rload rfout 0 50
 

@@ -1,4 +1,4 @@
-.subckt molvga_out IN OUT VCC GND IB IB_SENSE VHI VLO RSEL RSELB
+.subckt molvga_out IN OUT VCC GND IB IB_SENSE VHI VLO RSEL RSELB BIAS
 
 * CE DEVICE
 xqce1 cc IN GND GND npn13G2 Nx=3                       ; 24 Nx in all at 1 mA per Nx, eight cells for an even heat spread
@@ -14,11 +14,9 @@ xqce8 cc IN GND GND npn13G2 Nx=3
 xrcoll IB refc GND rsil w=2u l=93.4u                    ; 325 ohm drop holds the reference near the CE Vce
 xqref1 refc refb GND GND npn13G2 Nx=1                   ; two separate draws at the CE density, 12:1
 xqref2 refc refb GND GND npn13G2 Nx=1
-xmhelp VCC IB_SENSE vbb GND sg13_hv_nmos w=80u l=0.45u ng=8 as=27.2p ad=27.2p ps=164u pd=164u  ; wide, so its Vgs stays low and IB keeps headroom
-xrbleed vbb GND GND rsil w=0.5u l=400u                  ; keeps the helper at about 170 uA
-xrbref vbb refb GND rsil w=0.5u l=1144u                 ; 15.7 kohm, 12 times the CE ballast
-xcbref vbb refb cap_cmim w=8.1u l=8.1u                  ; 100 fF across the ballast, lifts the reference base pole
-xrbce vbb IN GND rsil w=1u l=188u                       ; 1.3 kohm, 50 mV of base current degenerates the mirror
+xmhelp VCC IB_SENSE BIAS GND sg13_hv_nmos w=80u l=0.45u ng=8 as=27.2p ad=27.2p ps=164u pd=164u  ; wide, so its Vgs stays low and IB keeps headroom
+xrbleed BIAS GND GND rsil w=0.5u l=400u                 ; keeps the helper at about 170 uA
+xrbref BIAS refb GND rsil w=1u l=191u                   ; 1.32 kohm, 12 times the CE base feed of 110 ohm
 xccomp IB GND cap_cmim w=56u l=56u                      ; 4.7 pF, helper loop dominant pole
 
 * DUMP NODE

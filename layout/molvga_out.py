@@ -488,23 +488,17 @@ def stub(d, head, x_end):
 
 def draw_mirror(d):
     # long rsil under the CE row, all ending at x = 186 beside the references
-    rbce_vbb, rbce_in = serpentine(d, "rbce", 1, 94, 2, 1.3, 186.0, -75.0)
     rcoll_refc, rcoll_ib = serpentine(d, "rcoll", 2, 46.7, 2, 2.3, 186.0, -81.5)
-    rbleed_vbb, rbleed_gnd = serpentine(d, "rbleed", 0.5, 80, 5, 0.8, 186.0, -86.5)
-    rbref_vbb, rbref_refb = serpentine(d, "rbref", 0.5, 71.5, 16, 0.8, 186.0, -101.5)
+    rbleed_bias, rbleed_gnd = serpentine(d, "rbleed", 0.5, 80, 5, 0.8, 186.0, -86.5)
+    rbref_bias, rbref_refb = serpentine(d, "rbref", 1, 47.75, 4, 1.3, 186.0, -101.5)
 
-    # vbb gathered on a Metal2 column
+    # BIAS gathered on a Metal2 column, out to its port; the base choke sits outside the core
     hub = (188.0, 189.0)
     d.box("Metal2", hub[0], -102.6, hub[1], -73.9)
-    for head in (rbce_vbb, rbleed_vbb, rbref_vbb):
+    for head in (rbleed_bias, rbref_bias):
         stub(d, head, hub[1])
         d.vias("Via1", 0.19, 0.29, 0.06, hub[0], head.bottom, hub[1], head.top)
-    d.label("Metal2", "vbb", sum(hub) / 2, -90.0)
-
-    # IN up to the CE base bar
-    stub(d, rbce_in, 187.3)
-    d.stack(186.5, rbce_in.bottom, 187.3, rbce_in.top, "Metal1", "Metal3")
-    d.box("Metal3", 181.0, rbce_in.bottom, 187.3, -69.0)
+    d.label("Metal2", "BIAS", sum(hub) / 2, -90.0)
 
     # refc over to the reference collectors
     stub(d, rcoll_refc, 203.0)
@@ -531,17 +525,9 @@ def draw_mirror(d):
     # refb on a Metal4 column from the ballast end to the reference bases
     stub(d, rbref_refb, 200.0)
     d.stack(199.0, rbref_refb.bottom, 200.0, rbref_refb.top, "Metal1", "Metal4")
-    d.box("Metal4", 199.0, -96.0, 200.0, Y_CE - 2.0)
+    d.box("Metal4", 199.0, rbref_refb.bottom, 200.0, Y_CE - 2.0)
     d.stack(199.0, Y_CE - 2.9, 200.0, Y_CE - 2.0, "Metal1", "Metal4")
     d.label("Metal1", "refb", 199.5, Y_CE - 2.45)
-
-    # ballast bypass: TopMetal1 plate on vbb, Metal5 plate on refb
-    d.device("cbref", "cmim", {"w": "8.1u", "l": "8.1u"}, 190.4, -100.0)
-    d.box("Metal5", 198.5, -96.0, 200.0, -94.0)
-    d.vias("Via4", 0.19, 0.29, 0.06, 199.0, -96.0, 200.0, -94.0)
-    d.box("TopMetal1", 186.9, -97.5, 191.5, -95.3)
-    d.stack(hub[0], -97.2, hub[1], -95.6, "Metal2", "Metal5")
-    d.top_pin(187.7, -97.2, 189.3, -95.6)
 
     # beta helper: 8 fingers of 10 um, sources to vbb, drains to VCC
     x, y = 190.0, -113.0
