@@ -23,7 +23,6 @@ FIGURES = ("pin_dbm", "pout_dbm", "gain_db", "settle_db", "supply_ma")
 NETLIST = "cells.spice"
 EXTRACTED = "* molvga_out, extracted by Magic"  # the line that signoff writes above an extracted cell
 LEVEL_FOLDER = re.compile(r"^(\w+?)_pin_dbm_(-?\d+(?:\.\d+)?)$")
-SIGNOFF_LEVEL = re.compile(r"^compression \S+ pin_dbm=(-?\d+(?:\.\d+)?): ")
 
 
 # ONE LEVEL
@@ -189,19 +188,14 @@ def record(folders, levels, config):
     early, late, periods = windows(config)
     commands, corners, failures = [], [], []
     for folder in map(Path, folders):
-        command, output, status, table = read_sim(folder)
+        command, _, status, table = read_sim(folder)
         commands.append(command)
-        judged = judge_sim(output, status, table)
+        judged = judge_sim(status, table)
         corner = folder.name
         runs = level_runs(folder, corner, levels)
         corners.append((corner, runs))
-        failed = {value for value, _, failure in runs if failure}
         failures += [[corner, f"{value:g} dBm", failure] for value, _, failure in runs if failure]
-        # a level that failed is listed once, from its folder, and signoff's words for it are dropped
-        for failure in judged.failures:
-            named = SIGNOFF_LEVEL.match(failure)
-            if not (named and float(named[1]) in failed):
-                failures.append([corner, "", failure])
+        failures += [[corner, "", failure] for failure in judged.failures]
 
     lines = header("Gain compression at 60 GHz, high range", "compression", commands)
     lines += [f"Each level is one transient of the whole amplifier on transistors, with molvga_out drawn and "

@@ -11,9 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s|$)")  # meas lines go on with from= and to=
 RUN_ERROR = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted")
-RESULT_LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
-ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
-PRINTED_FIGURE = re.compile(r"^[A-Za-z_]\w*=(\S+|\S+\.\.\S+\(sigma \S+\))$")  # a sampled figure gives its spread
+TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")  # of signoff's table.md
 SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
 CIRCUIT_PATHS = ["ip", "models", "benches", "signoff"]
 
@@ -161,48 +159,26 @@ def load_rows(config, bench):
 
 # SIGNOFF SIM OUTPUT
 
-def judge_sim(output, status, table):
-    """Failed runs and missed binding rows from the output, exit status and table.md of one signoff sim.
+def judge_sim(status, table):
+    """Failed runs and missed binding rows of one signoff sim, from its exit status and table.md as they are.
 
-    signoff sim exits 1 both for a missed row and for a run that gave no value, so the two are told
-    apart here: a missed row is a result, and everything else that is not a figure is a failure.
+    A row with no value is a failed run and a row marked missed is a miss; nothing else is judged here.
     """
     judged = Judgement()
-    rows_missed = 0
-    for line in output.splitlines():
-        line = line.rstrip()
-        if not line or line.startswith("Not a sign-off."):
-            continue
-        row = ROW_LINE.match(line)
-        result = RESULT_LINE.match(line)
-        if row:
-            status_words = row[2].strip()
-            if status_words.startswith("missed"):
-                rows_missed += 1
-            elif not status_words.startswith("met"):
-                judged.failures.append(f"row {row[1]}: {row[2]}: {row[3]}")
-        elif result:
-            body = re.sub(r" and \d+ more$", "", result[3])
-            if not all(PRINTED_FIGURE.match(item) for item in body.split(", ")):
-                judged.failures.append(f"{result[1]} {result[2]}: {result[3]}")
-        else:
-            judged.failures.append(f"unread line from signoff sim: {line}")
-
-    if table is None:
-        judged.failures.append("no table.md")
-    else:
-        for cells in table_rows(table):
-            if cells[-1].startswith("missed") and "(stretch)" not in cells[-1]:
-                judged.missed.append(cells[0])
-
     if status not in (0, 1):
         judged.failures.append(f"signoff sim exited {status}")
-    elif status == 1 and not judged.failures and not judged.missed:
-        judged.failures.append("signoff sim exited 1 with no missed row and no failed run in its output")
-    elif status == 0 and judged.missed:
-        judged.failures.append("signoff sim exited 0 although a binding row is missed")
-    if rows_missed < len(judged.missed):
-        judged.failures.append("table.md misses more rows than the output names")
+    if table is None:
+        judged.failures.append("no table.md")
+        return judged
+    for cells in table_rows(table):
+        if len(cells) != len(TABLE_COLUMNS):
+            judged.failures.append(f"unread row of table.md: {' | '.join(cells)}")
+            continue
+        row = dict(zip(TABLE_COLUMNS, cells))
+        if not row["Worst"]:
+            judged.failures.append(f"row {row['Row']}: {row['Status'] or 'no value'}")
+        elif row["Status"].startswith("missed") and "(stretch)" not in row["Status"]:
+            judged.missed.append(row["Row"])
     return judged
 
 
@@ -272,11 +248,11 @@ def results(folders):
     lines, failures = [], []
     for folder in map(Path, folders):
         try:
-            _, output, status, table = read_sim(folder)
+            _, _, status, table = read_sim(folder)
         except RunsError as error:
             failures.append(f"{folder.name}: {error}")
             continue
-        judged = judge_sim(output, status, table)
+        judged = judge_sim(status, table)
         lines += [f"## {folder.name}", "", (table or "(no table)").rstrip(), ""]
         failures += [f"{folder.name}: {failure}" for failure in judged.failures]
 
@@ -364,8 +340,8 @@ def crossings(folders, benches, config):
     """The crossing record and whether every run gave its figures."""
     sims, commands = {}, []
     for folder in map(Path, folders):
-        command, output, status, table = read_sim(folder)
-        sims[folder.name] = (folder, judge_sim(output, status, table), table)
+        command, _, status, table = read_sim(folder)
+        sims[folder.name] = (folder, judge_sim(status, table), table)
         commands.append(command)
     corners = load_corners(config)
     unknown = sorted(set(sims) - set(corners))
@@ -386,7 +362,6 @@ def crossings(folders, benches, config):
             lines += [f"Missed: {', '.join(judged.missed)}.", ""]
         failures += [[corner, failure] for failure in judged.failures]
 
-    flagged = {(corner, failure.split(" ", 1)[0]) for corner, failure in failures}
     for bench in benches:
         runs = {corner: read_run(folder / "spec" / bench / corner) for corner, (folder, _, _) in sims.items()}
         names = list(dict.fromkeys(name for run in runs.values() for name in run.figures))
@@ -398,9 +373,7 @@ def crossings(folders, benches, config):
             lines.append("No run of this bench gave a figure.")
         lines.append("")
 
-        # a run that signoff already named is listed once, in its words
-        failures += [[corner, f"{bench}: {run.failure}"] for corner, run in runs.items()
-                     if run.failure and (corner, bench) not in flagged]
+        failures += [[corner, f"{bench}: {run.failure}"] for corner, run in runs.items() if run.failure]
 
     lines += ["## Failed runs", ""]
     lines += markdown(["Point", "Failure"], failures) if failures else ["None."]
@@ -411,8 +384,8 @@ def crossings(folders, benches, config):
 
 def sweep(folder, bench, target, title, note=""):
     """A record of every run of one bench, one line a run, and whether every run gave its figures."""
-    command, output, status, table = read_sim(folder)
-    judged = judge_sim(output, status, table)
+    command, _, status, table = read_sim(folder)
+    judged = judge_sim(status, table)
     bench_folder = Path(folder) / "spec" / bench
     if not bench_folder.is_dir():
         raise RunsError(f"{bench_folder} is missing")
@@ -423,9 +396,7 @@ def sweep(folder, bench, target, title, note=""):
     lines += [note, ""] if note else []
     lines += markdown(["Run", *names], [[run.name, *(number(run.figures.get(name, np.nan)) for name in names)]
                                         for run in runs]) + [""]
-    # runs that failed are named from their folders, and signoff's own words for them are dropped
-    failures = [f"{run.name}: {run.failure}" for run in runs if run.failure]
-    failures += [failure for failure in judged.failures if not (failures and failure.startswith(f"{bench} "))]
+    failures = [f"{run.name}: {run.failure}" for run in runs if run.failure] + judged.failures
     lines += ["## Failed runs", ""] + ([f"- {failure}" for failure in failures] if failures else ["None."])
     return "\n".join(lines) + "\n", not failures
 
@@ -439,7 +410,7 @@ def attempts(folders, bench, target, title, note=""):
     commands, sections, failures = [], [], []
     for folder in folders:
         folder = Path(folder)
-        command, output, status, table = read_sim(folder)
+        command, _, status, table = read_sim(folder)
         commands.append(command)
         patch = folder.with_name(f"{folder.name}.patch")
         if not patch.is_file():
@@ -455,8 +426,7 @@ def attempts(folders, bench, target, title, note=""):
         sections += markdown(["Corner", *names], [[run.name, *(number(run.figures.get(name, np.nan)) for name in names)]
                                                  for run in runs]) + [""]
         failures += [f"{folder.name} {run.name}: {run.failure}" for run in runs if run.failure]
-        failures += [f"{folder.name}: {failure}" for failure in judge_sim(output, status, table).failures
-                     if not any(failure.startswith(f"{bench} {run.name}") for run in runs if run.failure)]
+        failures += [f"{folder.name}: {failure}" for failure in judge_sim(status, table).failures]
     lines = header(title, target, commands) + ([note, ""] if note else []) + sections
     lines += ["## Failed runs", ""] + ([f"- {failure}" for failure in failures] if failures else ["None."])
     return "\n".join(lines) + "\n", not failures

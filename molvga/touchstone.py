@@ -38,8 +38,8 @@ def corner_runs(folder, bench, corners):
 
     A failure is any run that signoff voided or whose folder holds no figures.
     """
-    command, output, status, table = runs.read_sim(folder)
-    failures = list(runs.judge_sim(output, status, table).failures)
+    command, _, status, table = runs.read_sim(folder)
+    failures = list(runs.judge_sim(status, table).failures)
     found = {}
     for corner in corners:
         run = runs.read_run(Path(folder) / "spec" / bench / corner)

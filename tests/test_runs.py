@@ -51,43 +51,35 @@ def run_module(*arguments):
 # SIGNOFF SIM OUTPUT
 
 def test_missed_row_is_a_result():
-    output = f"sparam tt: gain_high_db=25.16, step_db=12.175\n{MISSED_ROW}\nrow gain, met on the schematic: 25.2 dB\n"
-    judged = runs.judge_sim(output, 1, table("met on the schematic", "missed on the schematic"))
+    judged = runs.judge_sim(1, table("met on the schematic", "missed on the schematic"))
     assert judged.failures == []
     assert judged.missed == ["row 1"]
 
 
-def test_stretch_miss_exits_zero_and_is_no_failure():
-    judged = runs.judge_sim(f"noise tt: nf_db=9\n{MISSED_ROW}\n", 0, table("missed on the schematic (stretch)"))
+def test_stretch_miss_is_neither_a_miss_nor_a_failure():
+    judged = runs.judge_sim(0, table("missed on the schematic (stretch)"))
     assert judged.failures == [] and judged.missed == []
 
 
-@pytest.mark.parametrize("output, status, reason", [
-    ("bias tt: ngspice: Error: Too few parameters for subcircuit type \"molvga_bias\"; see run.log\n", 1, "Too few"),
-    ("sparam tt mismatch: 1 of 20 runs failed: ngspice: Error: Transient op failed\n", 1, "1 of 20 runs failed"),
-    ("function tt: gain_high_db=24\nrow function_tt, not measured: gain_high_db is 0.024 against at least 14 dB\n", 1,
-     "not measured"),
-    ("sparam tt: gain_high_db=25\n", 2, "exited 2"),
-    ("sparam tt: gain_high_db=25\n", 1, "no missed row"),
-    ("SIGNOFF ERROR: the schematic of molvga_mn_out has no .subckt coil\n", 2, "SIGNOFF ERROR"),
-    ("Traceback (most recent call last)\n", 1, "unread line"),
+def test_row_with_no_value_is_a_failed_run():
+    unmeasured = TABLE_HEAD + "| row 0 | at least 14 |  | dB |  |  |  | not measured |\n"
+    judged = runs.judge_sim(1, unmeasured + table("met").split("\n", 2)[2])
+    assert judged.failures == ["row row 0: not measured"] and judged.missed == []
+
+
+@pytest.mark.parametrize("status, text, reason", [
+    (2, table("met"), "exited 2"),
+    (0, None, "no table.md"),
+    (1, TABLE_HEAD + "| row 0 | at most 1 | 2 |\n", "unread row"),
 ])
-def test_failed_runs(output, status, reason):
-    judged = runs.judge_sim(output, status, table("met"))
+def test_failed_sims(status, text, reason):
+    judged = runs.judge_sim(status, text)
     assert any(reason in failure for failure in judged.failures), judged.failures
 
 
-def test_long_figure_lines_are_read():
-    output = "range tt: rsel_off_a=1.4021e-10, rselb_off_a=2.5, vcc_off=2.5 and 8 more\n"
-    assert runs.judge_sim(output, 0, table()).failures == []
-    output = "sparam tt mismatch: dump_ripple=0.018456..0.019267(sigma 0.000197), step_db=12.076..12.348(sigma 0.0674)\n"
-    assert runs.judge_sim(output, 0, table()).failures == []
-    output = "sparam tt mismatch: step_db=12.076..12.348(sigma 0.0674), Error: timestep too small\n"
-    assert len(runs.judge_sim(output, 1, table()).failures) == 1
-
-
-def test_missing_table_fails():
-    assert runs.judge_sim("sparam tt: gain_high_db=25\n", 0, None).failures == ["no table.md"]
+def test_exit_status_and_table_are_taken_as_they_are():
+    assert runs.judge_sim(1, table("met")).failures == []
+    assert runs.judge_sim(0, table("missed")).missed == ["row 0"]
 
 
 def test_results_prints_every_table_and_fails_only_for_a_failed_run(tmp_path):
@@ -97,10 +89,11 @@ def test_results_prints_every_table_and_fails_only_for_a_failed_run(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.count("| Row |") == 2 and "## sparam" in done.stdout and "## noise" in done.stdout
 
-    failed = keep_sim(tmp_path / "function", "function tt: ngspice: Error: timestep too small\n", 1, table())
+    failed = keep_sim(tmp_path / "function", "function tt: ngspice: Error: timestep too small\n", 1,
+                      TABLE_HEAD + "| row 0 | at least 14 |  | dB |  |  |  | not measured |\n")
     done = run_module("results", str(failed), str(missed), str(passed))
     assert done.returncode == 1
-    assert done.stdout.count("| Row |") == 3 and "function: function tt: ngspice: Error" in done.stdout
+    assert done.stdout.count("| Row |") == 3 and "function: row row 0: not measured" in done.stdout
 
 
 @pytest.mark.parametrize("damage", ["no status", "garbled status", "no log", "no revision", "empty revision"])

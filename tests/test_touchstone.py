@@ -45,7 +45,9 @@ def keep_sim(folder, corners, status=0):
     folder.with_name(f"{folder.name}.command").write_text(f"signoff sim signoff/molvga.toml sparam --corner {','.join(corners)}\n")
     folder.with_name(f"{folder.name}.log").write_text("".join(f"sparam {corner}: gain_high_db=23\n" for corner in corners))
     folder.with_name(f"{folder.name}.status").write_text(f"{status}\n")
-    (folder / "spec" / "table.md").write_text("| Row | Limit | Status |\n|---|---|---|\n| gain | at least 14 | met |\n")
+    (folder / "spec" / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                              "|---|---|---|---|---|---|---|---|\n"
+                                              "| gain | at least 14 | 22.9 | dB | tt | 16.9 | 22.9 | met |\n")
     return folder
 
 
