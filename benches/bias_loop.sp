@@ -62,6 +62,9 @@ foreach loop $loops
   let loop_gain = (tv*ti - 1)/(tv + ti + 2)
   let gain_db = real(db(loop_gain))
   let phase_deg = cph(loop_gain)*180/pi
+* The HBT self-heating turns the AC loop phase by about 180 deg below 1 MHz, so a phase carried up
+* from the low end could read a whole turn off at the crossing. The margin takes the principal phase.
+  let phase_deg = phase_deg - 360*floor((phase_deg + 180)/360)
 
 * least margin over every unity-gain crossing
   let n = length(gain_db)
