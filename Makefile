@@ -6,7 +6,8 @@ JOBS ?= 2
 
 # Recorded runs have their own configuration under signoff/runs/, which CONFIGS does not reach.
 RUNS_CONFIG := signoff/runs/molvga_runs.toml
-MISMATCH_SAMPLES := 300
+# corner:samples; the typical corner's record is doc/runs/mismatch.txt, the others mismatch_CORNER.txt
+MISMATCH_RUNS := tt:300 ss_hot:100 ff_hot:100
 CROSSINGS := tt ss_cold_2v625 ff_hot_2v375 tt_passives_wcs tt_passives_bcs ss_hot_passives_bcs ff_cold_passives_wcs
 CROSSING_BENCHES := bias range sparam noise
 TEMPERATURES := -20,-5,10,25,40,55,70,85
@@ -15,7 +16,7 @@ ADMITTANCE_NOTE := The g and b columns are the conductance and susceptance in mS
 SELFHEATING_NOTE := ce_out_ma and ce_in_ma are the summed collector currents of the output and input CE devices, \
   rise_out_k and rise_in_k their mean junction temperature rise above ambient, and supply_ma the VCC pin current.
 
-.PHONY: results test check signoff mismatch crossings admittance selfheating clean layout touchstone datasheet compression op1db-attempts
+.PHONY: results test check signoff mismatch crossings admittance selfheating clean layout touchstone datasheet compression
 
 # TYPICAL CORNER
 # Every bench runs, and each keeps its command, output and exit status beside its folder.
@@ -49,14 +50,18 @@ check: test signoff
 # and make then exits non-zero if any run failed.
 mismatch: layout
 	@mkdir -p build/runs doc/runs
-	@run="signoff sim $(CONFIG) sparam --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/runs/mismatch"; \
-	  $(PYTHON) -m molvga.runs revision | tee build/runs/mismatch.revision; \
-	  echo "$$run" | tee build/runs/mismatch.command; \
-	  $$run > build/runs/mismatch.log 2>&1; echo $$? > build/runs/mismatch.status
-	@$(PYTHON) -m molvga.runs mismatch build/runs/mismatch --config $(CONFIG) --samples $(MISMATCH_SAMPLES) \
-	  > build/runs/mismatch.txt; status=$$?; \
-	  if [ $$status -le 1 ]; then cp build/runs/mismatch.txt doc/runs/mismatch.txt; cat doc/runs/mismatch.txt; fi; \
-	  exit $$status
+	@status=0; for pair in $(MISMATCH_RUNS); do \
+	  corner=$${pair%%:*}; samples=$${pair##*:}; name=mismatch_$$corner; \
+	  record=doc/runs/$$name.txt; [ $$corner = tt ] && record=doc/runs/mismatch.txt; \
+	  run="signoff sim $(CONFIG) sparam --corner $$corner --samples $$samples -j $(JOBS) --out build/runs/$$name"; \
+	  $(PYTHON) -m molvga.runs revision | tee build/runs/$$name.revision; \
+	  echo "$$run" | tee build/runs/$$name.command; \
+	  $$run > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status; \
+	  $(PYTHON) -m molvga.runs mismatch build/runs/$$name --config $(CONFIG) --samples $$samples \
+	    > build/runs/$$name.txt; done_status=$$?; \
+	  if [ $$done_status -le 1 ]; then cp build/runs/$$name.txt $$record; cat $$record; fi; \
+	  [ $$done_status -gt $$status ] && status=$$done_status; \
+	done; exit $$status
 
 crossings: layout
 	@mkdir -p build/runs/crossings doc/runs
@@ -113,33 +118,6 @@ compression: layout
 	@$(PYTHON) -m molvga.compression record $(addprefix build/runs/compression/,$(COMPRESSION_CORNERS)) \
 	  --levels=$(COMPRESSION_LEVELS) --config $(RUNS_CONFIG) > build/runs/compression.txt; status=$$?; \
 	  if [ $$status -le 1 ]; then cp build/runs/compression.txt doc/runs/compression.txt; cat doc/runs/compression.txt; fi; \
-	  exit $$status
-
-# OP1DB ATTEMPTS
-# Each patch under signoff/runs/attempts/ is applied to a clone of the last commit, whose model
-# bench then runs at tt and at ss_hot, the corner of least OP1dB.
-ATTEMPTS := $(basename $(notdir $(wildcard signoff/runs/attempts/*.patch)))
-ATTEMPT_CORNERS := tt,ss_hot
-ATTEMPTS_NOTE := op1db_dbm is the model's output 1 dB compression point, gain_high_db the whole amplifier's 60 GHz gain \
-  on transistors, and op_supply_ma the VCC pin current at its operating point in the high range. Power at tt is \
-  2.5 V times that current, against the 110 mW limit.
-
-op1db-attempts: layout
-	@mkdir -p build/attempts doc/runs
-	@for name in $(ATTEMPTS); do \
-	  tree=build/attempts/$$name.tree; rm -rf $$tree build/attempts/$$name; \
-	  cp signoff/runs/attempts/$$name.patch build/attempts/$$name.patch; \
-	  git clone -q . $$tree && git -C $$tree apply $(CURDIR)/signoff/runs/attempts/$$name.patch \
-	    && (cd $$tree && $(PYTHON_EXE) layout/molvga_out.py) > build/attempts/$$name.layout.log 2>&1 || exit 2; \
-	  run="signoff sim signoff/molvga.toml model --corner $(ATTEMPT_CORNERS) -j $(JOBS) --out $(CURDIR)/build/attempts/$$name"; \
-	  (cd $$tree && $(PYTHON) -m molvga.runs revision) | tee build/attempts/$$name.revision; \
-	  echo "$$run" | tee build/attempts/$$name.command; \
-	  (cd $$tree && $$run) > build/attempts/$$name.log 2>&1; echo $$? > build/attempts/$$name.status; \
-	done
-	@$(PYTHON) -m molvga.runs attempts $(addprefix build/attempts/,$(ATTEMPTS)) --bench model --target op1db-attempts \
-	  --title "Attempts on the output 1 dB compression point at ss_hot" --note "$(ATTEMPTS_NOTE)" \
-	  > build/attempts/op1db_attempts.txt; status=$$?; \
-	  if [ $$status -le 1 ]; then cp build/attempts/op1db_attempts.txt doc/runs/op1db_attempts.txt; cat doc/runs/op1db_attempts.txt; fi; \
 	  exit $$status
 
 # DATASHEET

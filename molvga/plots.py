@@ -49,7 +49,7 @@ def mismatch_samples(path):
         text = Path(path).read_text()
     except OSError as error:
         raise PlotError(f"{path}: {error.strerror}") from None
-    title = re.match(r"# Mismatch of the \w+ bench, (\d+) samples\n", text)
+    title = re.match(r"# Mismatch of the \w+ bench at \w+, (\d+) samples\n", text)
     if not title:
         raise PlotError(f"{path}: not a mismatch record")
     expected = int(title[1])

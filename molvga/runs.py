@@ -274,6 +274,10 @@ def mismatch(folder, config, bench, expected):
         raise RunsError(f"{bench_folder} is missing")
     rows = load_rows(config, bench)
     found = dict(sample_runs(bench_folder))
+    corners = {SAMPLE_FOLDER.match(path.name)[1] for path in bench_folder.iterdir() if SAMPLE_FOLDER.match(path.name)}
+    if len(corners) != 1:
+        raise RunsError(f"{bench_folder} holds samples of {len(corners)} corners, not one")
+    corner = corners.pop()
     if set(found) - set(range(1, expected + 1)):
         raise RunsError(f"{bench_folder} holds samples beyond 1 to {expected}")
     samples = [(sample, found.get(sample, Run(str(sample), {}, "no run folder"))) for sample in range(1, expected + 1)]
@@ -287,7 +291,7 @@ def mismatch(folder, config, bench, expected):
     failed = [(sample, run) for sample, run in samples if run.failure]
     nominal = [path for path in bench_folder.iterdir() if path.is_dir() and not SAMPLE_FOLDER.match(path.name)]
 
-    lines = header(f"Mismatch of the {bench} bench, {expected} samples", "mismatch", [command])
+    lines = header(f"Mismatch of the {bench} bench at {corner}, {expected} samples", "mismatch", [command])
     lines += [f"{len(ran)} of {expected} samples ran; {len(failed)} failed.", ""]
     for line in output.splitlines():
         if " mismatch: " in line:
@@ -401,37 +405,6 @@ def sweep(folder, bench, target, title, note=""):
     return "\n".join(lines) + "\n", not failures
 
 
-def attempts(folders, bench, target, title, note=""):
-    """A record of design attempts, each a patch run on its own copy of the project, and whether every run gave its figures.
-
-    Beside each folder lie FOLDER.patch, whose first paragraph says what the attempt changes, and the
-    files that read_sim reads.
-    """
-    commands, sections, failures = [], [], []
-    for folder in folders:
-        folder = Path(folder)
-        command, _, status, table = read_sim(folder)
-        commands.append(command)
-        patch = folder.with_name(f"{folder.name}.patch")
-        if not patch.is_file():
-            raise RunsError(f"{patch} is missing")
-        description = patch.read_text().split("\n\n")[0].strip()
-        bench_folder = folder / "spec" / bench
-        runs = sorted((read_run(path) for path in bench_folder.iterdir() if path.is_dir()),
-                      key=lambda run: run.name) if bench_folder.is_dir() else []
-        if not runs:
-            failures.append(f"{folder.name}: no run of {bench}")
-        names = list(dict.fromkeys(name for run in runs for name in run.figures))
-        sections += [f"## {folder.name}", "", description, ""]
-        sections += markdown(["Corner", *names], [[run.name, *(number(run.figures.get(name, np.nan)) for name in names)]
-                                                 for run in runs]) + [""]
-        failures += [f"{folder.name} {run.name}: {run.failure}" for run in runs if run.failure]
-        failures += [f"{folder.name}: {failure}" for failure in judge_sim(status, table).failures]
-    lines = header(title, target, commands) + ([note, ""] if note else []) + sections
-    lines += ["## Failed runs", ""] + ([f"- {failure}" for failure in failures] if failures else ["None."])
-    return "\n".join(lines) + "\n", not failures
-
-
 def run_order(name):
     """Runs in the order of the swept value in their folder name (tt_temp_-20.0), then by name."""
     found = re.search(r"_(-?\d+(?:\.\d+)?)$", name)
@@ -462,12 +435,6 @@ def main(argv=None):
     sweep_command.add_argument("--target", required=True)
     sweep_command.add_argument("--title", required=True)
     sweep_command.add_argument("--note", default="", help="a paragraph on the figures, printed above the table")
-    attempts_command = commands.add_parser("attempts", help="record of design attempts, each a patched copy")
-    attempts_command.add_argument("folders", nargs="+")
-    attempts_command.add_argument("--bench", required=True)
-    attempts_command.add_argument("--target", required=True)
-    attempts_command.add_argument("--title", required=True)
-    attempts_command.add_argument("--note", default="")
     options = parser.parse_args(argv)
 
     try:
@@ -478,8 +445,6 @@ def main(argv=None):
             return 0 if results(options.folders) else 1
         if options.command == "mismatch":
             text, complete = mismatch(options.folder, options.config, options.bench, options.samples)
-        elif options.command == "attempts":
-            text, complete = attempts(options.folders, options.bench, options.target, options.title, options.note)
         elif options.command == "crossings":
             text, complete = crossings(options.folders, options.benches.split(), options.config)
         else:

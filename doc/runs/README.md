@@ -8,12 +8,11 @@ same revision gives the same record.
 
 | Record | Target | Contents |
 |---|---|---|
-| mismatch.txt | `make mismatch` | 300 mismatch samples of the sparam bench at tt: mean, sigma, least and greatest of gain, step, phase, S11 and both CE currents, every sample outside a row of `signoff/molvga.toml`, stretch misses apart, every failed sample, and a table of the step, phase change, gain and CE currents of each sample |
+| mismatch.txt, mismatch_ss_hot.txt, mismatch_ff_hot.txt | `make mismatch` | mismatch samples of the sparam bench, 300 at tt and 100 each at ss_hot and ff_hot: mean, sigma, least and greatest of gain, step, phase, S11 and both CE currents, every sample outside a row of `signoff/molvga.toml`, stretch misses apart, every failed sample, and a table of the step, phase change, gain and CE currents of each sample |
 | crossings.txt | `make crossings` | the bias, range, sparam and noise benches at tt and at six points beyond the locked corners, with every row judged at each point and the figures of each bench side by side |
 | admittance.txt | `make admittance` | the admittance looking into OUT of molvga_out at 60 GHz in both ranges, and that of the output coil cell with its load |
 | selfheating.txt | `make selfheating` | output and input CE currents, their junction temperature rise and the VCC current from -20 to 85 C at tt |
 | compression.txt | `make compression` | the whole amplifier on transistors at 60 GHz in the high range, input levels from -45 to -9 dBm at tt and ss_cold: output power, gain, compression, settling and VCC current, and the output 1 dB compression point of each corner |
-| op1db_attempts.txt | `make op1db-attempts` | the model bench at tt and ss_hot on a clone of the last commit with each patch under `signoff/runs/attempts/` applied: OP1dB, gain and VCC current of each attempt |
 
 The crossing points are defined in `signoff/runs/molvga_runs.toml`, which also holds the
 admittance and self-heating benches. The signoff target of the Makefile does not read that
