@@ -37,6 +37,9 @@ rload rfout 0 50
 itest 0 joint dc 0 ac 1
 
 .control
+set root = "$ROOT"
+.include benches/start.inc
+
 op
 set supply = "$&v(vcc_pad)"
 

@@ -36,6 +36,9 @@ rport2 rfout 0 50
 xdut rfin rfout vcc vddd 0 iref range molvga_loops
 
 .control
+set root = "$ROOT"
+.include benches/start.inc
+
 * LOOPS
 set loops = ( helper high cascode low in out )
 

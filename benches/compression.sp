@@ -7,7 +7,8 @@ molvga compression: one 60 GHz level in the high range, held after a ramp from t
 * operating point and is held to the end.
 .param source_amplitude = {20*exp((pin_dbm - 30)*0.1151292546497023)}
 venvelope envelope 0 pwl(0 0 1n 1)
-btone tone_source 0 v = {source_amplitude}*v(envelope)*sin(2*3.141592653589793*60e9*time)
+vtone_gate tone_gate 0 dc 1
+btone tone_source 0 v = {source_amplitude}*v(envelope)*v(tone_gate)*sin(2*3.141592653589793*60e9*time)
 rsource tone_source rfin 50
 rload rfout 0 50
 
@@ -24,6 +25,13 @@ xdut rfin rfout vcc vddd 0 iref range molvga
 
 .control
 set filetype=binary
+set root = "$ROOT"
+
+* The power-up that starts the operating point runs with the tone gated off, and the copy of the
+* deck that it writes has the gate on again.
+alter vtone_gate dc = 0
+.include benches/start.inc
+
 * The drive shifts the bias point through the bias network and self-heating, which settle over
 * several ns. The post script reads an early window at 4 ns and the late one at 8 ns. A 20 ns run at
 * -12 dBm moved by less than 0.01 dB after 8 ns.

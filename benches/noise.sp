@@ -22,6 +22,9 @@ rcheck_ideal check_source check 77.63 noisy=0
 xrcheck check 0 0 rsil w=1u l=10u
 
 .control
+set root = "$ROOT"
+.include benches/start.inc
+
 * KT AT THE RUN TEMPERATURE
 noise v(reference) vreference lin 1 60e9 60e9
 let thermal = onoise_spectrum*onoise_spectrum/50

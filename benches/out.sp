@@ -32,6 +32,9 @@ xmnout c2 rfout vcc_cell 0 molvga_mn_out
 rload rfout 0 50
 
 .control
+set root = "$ROOT"
+.include benches/start.inc
+
 op
 set supply = "$&v(vcc_pad)"
 ac lin 1 60e9 60e9

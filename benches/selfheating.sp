@@ -15,6 +15,9 @@ xdut rfin rfout vcc vddd 0 iref range molvga
 
 .control
 set filetype=binary
+set root = "$ROOT"
+.include benches/start.inc
+
 op
 write op.raw
 .endc

@@ -17,6 +17,8 @@ xdut rfin rfout vcc vddd 0 iref range molvga
 
 .control
 set filetype=binary
+set root = "$ROOT"
+.include benches/start.inc
 
 * OPERATING POINT, HIGH RANGE
 * The post script sums the CE currents from this plot. It finds the CE devices in cells.spice by
@@ -33,17 +35,24 @@ ac lin 219 1e9 110e9
 write sp_high_p2.raw v(rfin) v(rfout)
 
 * LOW RANGE
+* The low range starts from a power-up of its own, and its copy of the deck starts in the high
+* range with port 1 driven.
+source power.sp
 alter vrange dc = 0
-ac lin 219 1e9 110e9
-write sp_low_p2.raw v(rfin) v(rfout)
-alter vport2 acmag = 0
-alter vport1 acmag = 1
+.include benches/start.inc
+alter vrange dc = 0
 ac lin 219 1e9 110e9
 write sp_low_p1.raw v(rfin) v(rfout)
 
-* Dump ripple against the output, port 1 driven, low range; point 118 is 60 GHz
+* Dump ripple against the output, port 1 driven; point 118 is 60 GHz
 let ripple = abs(v(xdut.xout.dump)/v(rfout))
 let ripple60 = ripple[118]
 echo "dump_ripple = $&ripple60"
+
+alter vport1 acmag = 0
+alter vport2 acmag = 1
+ac lin 219 1e9 110e9
+write sp_low_p2.raw v(rfin) v(rfout)
+
 .endc
 .end
