@@ -9,3 +9,4 @@ tran 1n 1u 0.99u uic
 write start.raw
 shell python3 $root/molvga/start.py start.raw run.sp start.sp power.sp
 source start.sp
+setplot const
