@@ -97,9 +97,13 @@ selfheating: layout
 	  exit $$status
 
 # Each level is the available power of the source in dBm, 1 dB apart around the 1 dB compression
-# point, and each corner is one signoff sim. A level takes about 5 minutes on one core.
-COMPRESSION_CORNERS := tt ss_cold
+# point, and each corner is one signoff sim. A level takes about 2 minutes on one core. The model
+# bench runs at the same corners, and the record sets its OP1dB beside the transistors'.
+COMPRESSION_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 COMPRESSION_LEVELS := -45,-40,-35,-30,-26,-23,-21,-20,-19,-18,-17,-16,-15,-14,-13,-12,-11,-10,-9
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 compression: layout
 	@mkdir -p build/runs/compression doc/runs
@@ -110,8 +114,14 @@ compression: layout
 	  echo "$$run" | tee build/runs/compression/$$corner.command; \
 	  $$run > build/runs/compression/$$corner.log 2>&1; echo $$? > build/runs/compression/$$corner.status; \
 	done
+	@rm -rf build/runs/compression/model; \
+	  run="signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(COMPRESSION_CORNERS)) -j $(JOBS) --out build/runs/compression/model"; \
+	  $(PYTHON) -m molvga.runs revision | tee build/runs/compression/model.revision; \
+	  echo "$$run" | tee build/runs/compression/model.command; \
+	  $$run > build/runs/compression/model.log 2>&1; echo $$? > build/runs/compression/model.status
 	@$(PYTHON) -m molvga.compression record $(addprefix build/runs/compression/,$(COMPRESSION_CORNERS)) \
-	  --levels=$(COMPRESSION_LEVELS) --config $(RUNS_CONFIG) > build/runs/compression.txt; status=$$?; \
+	  --levels=$(COMPRESSION_LEVELS) --config $(RUNS_CONFIG) --model build/runs/compression/model \
+	  > build/runs/compression.txt; status=$$?; \
 	  if [ $$status -le 1 ]; then cp build/runs/compression.txt doc/runs/compression.txt; cat doc/runs/compression.txt; fi; \
 	  exit $$status
 

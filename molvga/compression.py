@@ -20,6 +20,8 @@ SMALL_SIGNAL_LEVELS = 3
 SMALL_SIGNAL_SPREAD_DB = 0.1
 COMPRESSION_DB = 1.0
 FIGURES = ("pin_dbm", "pout_dbm", "gain_db", "settle_db", "supply_ma")
+MODEL_BENCH = "model"
+MODEL_FIGURE = "op1db_dbm"
 NETLIST = "cells.spice"
 EXTRACTED = "* molvga_out, extracted by Magic"  # the line that signoff writes above an extracted cell
 LEVEL_FOLDER = re.compile(r"^(\w+?)_pin_dbm_(-?\d+(?:\.\d+)?)$")
@@ -126,6 +128,46 @@ def compression_point(levels, gains):
     return found
 
 
+def bracket_point(levels, gains, small_signal_db, model_output_dbm):
+    """The output 1 dB point from a short bracket of levels, and its distance from the model's.
+
+    levels and gains hold the bracket's levels in rising order and the gain at each, and
+    small_signal_db the gain at a small-signal level run with them. Inside the bracket the point is
+    interpolated as compression_point does it. A point outside cannot be placed, so the distance
+    is then given as the bracket's half-width plus how far beyond its edge the compression of the
+    two nearest levels, extended in a straight line, reaches 1 dB. That always exceeds the
+    half-width, and so reads as a miss of any limit below it.
+    """
+    levels = np.asarray(levels, float)
+    gains = np.asarray(gains, float)
+    if len(levels) < 2 or len(gains) != len(levels):
+        raise ValueError("a bracket needs at least two levels, each with its gain")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("levels must rise")
+    if not (np.all(np.isfinite(gains)) and np.isfinite(small_signal_db) and np.isfinite(model_output_dbm)):
+        raise ValueError("a gain or the model's point is not finite")
+
+    compression = small_signal_db - gains
+    half_width = (levels[-1] - levels[0]) / 2
+    found = {"input_dbm": np.nan, "output_dbm": np.nan, "error_db": np.nan, "inside": False}
+    above = np.flatnonzero(compression >= COMPRESSION_DB)
+    if len(above) and above[0] > 0:
+        index = above[0]
+        fraction = (COMPRESSION_DB - compression[index - 1]) / (compression[index] - compression[index - 1])
+        found["input_dbm"] = float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+        found["output_dbm"] = found["input_dbm"] + small_signal_db - COMPRESSION_DB
+        found["error_db"] = abs(found["output_dbm"] - model_output_dbm)
+        found["inside"] = True
+        return found
+
+    pair = slice(0, 2) if len(above) else slice(-2, None)
+    slope = float(np.diff(compression[pair])[0] / np.diff(levels[pair])[0])
+    edge = compression[0] if len(above) else compression[-1]
+    beyond = abs(COMPRESSION_DB - edge) / slope if slope > 0 else 0.0
+    found["error_db"] = float(half_width + beyond)
+    return found
+
+
 def level_runs(folder, corner, levels):
     """Every swept level of one corner with its run, a run that has no folder given as lost."""
     bench_folder = Path(folder) / "spec" / BENCH
@@ -183,8 +225,27 @@ def windows(config):
     return options.early, options.late, options.periods
 
 
-def record(folders, levels, config):
-    """The compression record and whether every level of every corner gave its figures."""
+def model_points(folder, corners):
+    """The model's output 1 dB point at each corner from its signoff sim, or why there is none."""
+    folder = Path(folder)
+    command, output, status, table = read_sim(folder)
+    judged = judge_sim(output, status, table)
+    points, failures = {}, []
+    for corner in corners:
+        run_folder = folder / "spec" / MODEL_BENCH / corner
+        if not run_folder.is_dir():
+            points[corner] = (np.nan, "no run folder")
+            continue
+        run = read_run(run_folder)
+        failure = run.failure or ("" if MODEL_FIGURE in run.figures else f"no {MODEL_FIGURE}")
+        points[corner] = (np.nan, failure) if failure else (run.figures[MODEL_FIGURE], "")
+    named = {corner for corner, (_, failure) in points.items() if failure}
+    failures = [failure for failure in judged.failures if not any(f" {corner}:" in failure for corner in named)]
+    return command, points, failures
+
+
+def record(folders, levels, config, model):
+    """The compression record and whether every level of every corner, and the model at each, gave its figures."""
     levels = sorted(set(levels))
     early, late, periods = windows(config)
     commands, corners, failures = [], [], []
@@ -202,6 +263,11 @@ def record(folders, levels, config):
             named = SIGNOFF_LEVEL.match(failure)
             if not (named and float(named[1]) in failed):
                 failures.append([corner, "", failure])
+
+    model_command, model_found, model_failures = model_points(model, [folder.name for folder in map(Path, folders)])
+    commands.append(model_command)
+    failures += [[corner, "model", failure] for corner, (_, failure) in model_found.items() if failure]
+    failures += [["", "model", failure] for failure in model_failures]
 
     lines = header("Gain compression at 60 GHz, high range", "compression", commands)
     lines += [f"Each level is one transient of the whole amplifier on transistors, with molvga_out drawn and "
@@ -243,13 +309,16 @@ def record(folders, levels, config):
         else:
             lines.append(f"No 1 dB compression point is given, because {point['reason']}.")
         lines.append("")
+        modelled = model_found[corner][0]
         summary.append([corner, fixed(point["small_signal_db"], 2), fixed(point["input_dbm"], 2),
-                        fixed(point["output_dbm"], 2)])
+                        fixed(point["output_dbm"], 2), fixed(modelled, 2), fixed(modelled - point["output_dbm"], 2)])
 
     lines += ["## Compression points", "",
-              "The specification holds the output 1 dB compression point of the model to at least 4 dBm. These are "
-              "the transistor-level figures that the model is compared with.", ""]
-    lines += markdown(["Corner", "Small-signal gain (dB)", "Input 1 dB point (dBm)", "Output 1 dB point (dBm)"], summary)
+              "The specification holds the output 1 dB compression point of the model to at least 4 dBm. The "
+              "transistor-level point of each corner is set beside the model's (`op1db_dbm` of the model bench at "
+              "the same corner), and the last column is the model less the transistors.", ""]
+    lines += markdown(["Corner", "Small-signal gain (dB)", "Input 1 dB point (dBm)", "Output 1 dB point (dBm)",
+                       "Model output 1 dB point (dBm)", "Model less transistors (dB)"], summary)
     lines += ["", "## Failed runs", ""]
     lines += markdown(["Corner", "Level", "Failure"], failures) if failures else ["None."]
     return "\n".join(lines) + "\n", not failures
@@ -272,6 +341,7 @@ def parser():
                                 help="the --out folder of each corner's signoff sim, named after the corner")
     record_command.add_argument("--levels", required=True, help="the swept levels in dBm, with commas between them")
     record_command.add_argument("--config", required=True, help="the configuration that defines the bench")
+    record_command.add_argument("--model", required=True, help="the --out folder of the model bench's signoff sim")
     return parser
 
 
@@ -303,7 +373,7 @@ def main(argv=None):
         print(f"error: --levels {options.levels!r} is not a list of numbers", file=sys.stderr)
         return 2
     try:
-        text, complete = record(options.folders, levels, options.config)
+        text, complete = record(options.folders, levels, options.config, options.model)
     except RunsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

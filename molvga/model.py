@@ -10,8 +10,9 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from molvga.raw import RawError, bare_name, read_raw, vector
+from molvga.compression import bracket_point
 from molvga.function import phasor
+from molvga.raw import RawError, bare_name, read_raw, vector
 from molvga.rf import db, instance, phase_change_deg, phase_deg, statements
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,13 +31,16 @@ CHAIN = (("mn_in", "xmnin"), ("in", "xin"), ("mn_mid", "xmnmid"), ("out", "xout"
 # Deck nets for the ports of the top level
 TOP_PORTS = {"rfin": "rfin", "rfout": "rfout", "vcc": "vcc", "vddd": "vddd", "gnd": "0", "iref": "iref",
              "range": "range"}
+# The amplifier opens at the input stage's cascode collector, whose CB device is close to a current
+# source, so the output half keeps the interstage and the output-stage base feed at every frequency.
+OPENING = "c1"
 # Each half of the opened amplifier: its blocks and the excitations that drive it from either end
-HALVES = {"input": (("mn_in", "in", "mn_mid"), ("in", "load")), "output": (("out", "mn_out"), ("drive", "out"))}
+HALVES = {"input": (("mn_in", "in"), ("in", "load")), "output": (("mn_mid", "out", "mn_out"), ("drive", "out"))}
 # Port nets of each block in the opened amplifier, and the sense source whose current enters or leaves it
 BLOCK_PORTS = {
     "mn_in": (("rfin", "vsense_rfin"), ("b1", "vsense_b1")),
-    "in": (("b1", "vsense_b1"), ("c1", "vsense_c1")),
-    "mn_mid": (("c1", "vsense_c1"), ("b2_load", "vsense_b2_load")),
+    "in": (("b1", "vsense_b1"), ("c1_load", "vsense_c1_load")),
+    "mn_mid": (("c1", "vsense_c1"), ("b2", "vsense_b2")),
     "out": (("b2", "vsense_b2"), ("c2", "vsense_c2")),
     "mn_out": (("c2", "vsense_c2"), ("rfout", "vsense_rfout")),
 }
@@ -110,6 +114,11 @@ def at_centre(values, frequencies=FREQUENCIES):
 def noise_factor(input_noise, source_resistance, temperature=T0):
     """Noise factor from the input-referred noise voltage density (V²/Hz) of a noiseless source."""
     return 1 + input_noise / (4 * BOLTZMANN * temperature * source_resistance)
+
+
+def current_noise_factor(input_noise, source_conductance, temperature=T0):
+    """Noise factor from the input-referred noise current density (A²/Hz) of a noiseless Norton source."""
+    return 1 + input_noise / (4 * BOLTZMANN * temperature * source_conductance)
 
 
 def friis(factors, gains):
@@ -204,6 +213,36 @@ def one_db_input(stages, couplings, drop_db=COMPRESSION_DB):
     return brentq(shortfall, grid[below - 1], grid[below], xtol=1e-12 * grid[below], rtol=1e-10)
 
 
+@dataclass
+class Split:
+    """The two halves at the opening, at one frequency.
+
+    The input half drives load, the output half's input impedance, and first_gain is the voltage
+    there per volt of source EMF at RFIN. The output half is driven by the input half's Norton
+    equivalent, a current in parallel with source, its output admittance, and second_gain is the
+    voltage across 50 ohm at RFOUT per ampere. coupling turns the first into the second's current.
+    """
+    load: complex
+    source: complex
+    first_gain: complex
+    second_gain: complex
+    coupling: complex
+
+    @classmethod
+    def at_opening(cls, first, second, z0=Z0):
+        load = complex(input_impedance(second, z0))
+        source = 1 / complex(output_impedance(first, z0))
+        first_gain = complex(voltage_gain(first, z0, load))
+        second_gain = complex(voltage_gain(second, 1 / source, z0)) / source
+        return cls(load, source, first_gain, second_gain, source + 1 / load)
+
+
+def voltage_gain(abcd, source, load):
+    """Voltage across load per volt of source EMF behind source."""
+    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
+    return load / (a * load + b + c * source * load + d * source)
+
+
 def available_dbm(emf, resistance=Z0):
     return 10 * np.log10(np.asarray(emf) ** 2 / (8 * resistance) / 1e-3)
 
@@ -227,17 +266,18 @@ def top_instances(path=TOP):
     return [[words[0]] + [TOP_PORTS.get(word.lower(), word) for word in words[1:-1]] + [words[-1]] for words in found]
 
 
-# Instances and sense sources that a run of one half leaves out. The output match stays in a run of
-# the input half, as it holds the pin decoupling of the supply network.
-LEFT_OUT = {"both": set(), "input": {"xout", "vsense_b2", "vsense_c2"},
-            "output": {"xmnin", "xin", "xmnmid", "vsense_rfin", "vsense_b1", "vsense_c1", "vsense_b2_load"}}
+# Instances and sense sources that a run of one half leaves out. A run of the input half keeps the
+# interstage as its load, ended at b2 by the deck, and the output match, which holds the pin
+# decoupling of the supply network.
+LEFT_OUT = {"both": set(), "input": {"xout", "vsense_c2"},
+            "output": {"xmnin", "xin", "vsense_rfin", "vsense_b1", "vsense_c1_load"}}
 
 
 def opened_amplifier(path=TOP, half="both"):
-    """The top level as flat deck lines, opened between the interstage and the output stage.
+    """The top level as flat deck lines, opened between the input stage and the interstage.
 
-    Every block of the signal path gets a sense source at each port. The interstage then ends on
-    b2_load and the output stage starts from b2_port, each to be terminated by the deck. With half
+    Every block of the signal path gets a sense source at each port. The input stage then ends on
+    c1_load and the interstage starts from c1_port, each to be terminated by the deck. With half
     "input" or "output", the other half's stages are left out.
     """
     lines = [f"* Opened from {Path(path).name} by molvga/model.py ({half})"]
@@ -248,19 +288,20 @@ def opened_amplifier(path=TOP, half="both"):
         raise ModelError(f"the top level has no {', '.join(missing)}")
 
     nets = [instances[name][1].lower() for name in chain] + [instances[chain[-1]][2].lower()]
-    if nets[0] != "rfin" or nets[-1] != "rfout" or nets[3] != "b2" or any(
+    if nets[0] != "rfin" or nets[-1] != "rfout" or nets[2] != OPENING or any(
             instances[before][2].lower() != instances[after][1].lower() for before, after in zip(chain, chain[1:])):
-        raise ModelError(f"the signal path of the top level does not run rfin, {', '.join(nets[1:-1])}, rfout with b2 "
-                         "into the output stage")
+        raise ModelError(f"the signal path of the top level does not run rfin, {', '.join(nets[1:-1])}, rfout with "
+                         f"{OPENING} into the interstage")
 
     body = [" ".join(words) for name, words in instances.items() if name not in chain]
     body.append("vsense_rfin rfin_port rfin 0")
     for index, name in enumerate(chain):
         words = list(instances[name])
         output = nets[index + 1]
-        if name == "xmnmid":
-            words[2] = "b2_load_x"
-            body += [" ".join(words), "vsense_b2_load b2_load_x b2_load 0", f"vsense_b2 b2_port {output} 0"]
+        if output == OPENING:
+            words[2] = f"{output}_load_x"
+            body += [" ".join(words), f"vsense_{output}_load {output}_load_x {output}_load 0",
+                     f"vsense_{output} {output}_port {output} 0"]
             continue
         words[2] = f"{output}_x"
         body += [" ".join(words), f"vsense_{output} {output}_x {output} 0"]
@@ -271,24 +312,36 @@ def opened_amplifier(path=TOP, half="both"):
 # Deck-level nodes of the whole-amplifier run that every block run also has
 SUPPLY_NODES = {"vcc", "vcc_pad", "vcc_wire", "vddd", "vddd_pad", "vddd_wire", "iref", "range", "range_source"}
 # Nets of the top level that a run of one half does not have
-HALF_NETS = {"both": set(), "input": {"b2"}, "output": {"b1", "c1"}}
+HALF_NETS = {"both": set(), "input": set(), "output": {"b1"}}
+
+
+def operating_point(path):
+    """Node voltages of the one operating point in a raw file, by their names in the deck."""
+    plots = [plot for plot in read_raw(path) if plot.name.lower() == "operating point"]
+    if len(plots) != 1:
+        raise RawError(f"{path}: {len(plots)} operating points, not one")
+    found = {}
+    for written, values in plots[0].vectors.items():
+        name = bare_name(written)
+        if "#" in name or name.startswith(("i(", "@")) or len(values) != 1:
+            continue
+        value = float(np.real(values[0]))
+        if not np.isfinite(value):
+            raise RawError(f"{path}: {name} is not finite")
+        found[name] = value
+    return found
 
 
 def nodesets(path, half="both"):
     """.nodeset lines for a block run from the whole amplifier's operating point at the same corner.
 
-    Opening the amplifier at b2 moves no DC node, since b2 takes its DC from the output stage's
-    mirror alone, so the whole amplifier's solution is a close start for every block run.
+    Opening the amplifier at c1 moves its DC nodes little, since c1 keeps its collector feed in the
+    interstage and the input stage's collector is held at the same voltage by the deck, so the whole
+    amplifier's solution is a close start for every block run.
     """
-    plots = [plot for plot in read_raw(path) if plot.name.lower() == "operating point"]
-    if len(plots) != 1:
-        raise RawError(f"{path}: {len(plots)} operating points, not one")
     left_out = {name for name in LEFT_OUT[half] if name.startswith("x")}
     lines = []
-    for written, values in plots[0].vectors.items():
-        name = bare_name(written)
-        if "#" in name or name.startswith(("i(", "@")) or len(values) != 1:
-            continue
+    for name, value in operating_point(path).items():
         if name.startswith("xdut."):
             node = name.removeprefix("xdut.")
             if node.split(".")[0] in left_out or node in HALF_NETS[half]:
@@ -297,13 +350,25 @@ def nodesets(path, half="both"):
             node = name
         else:
             continue
-        value = float(np.real(values[0]))
-        if not np.isfinite(value):
-            raise RawError(f"{path}: {name} is not finite")
         lines.append(f".nodeset v({node})={value:.9g}")
     if len(lines) < 20:
         raise RawError(f"{path}: only {len(lines)} node voltages")
     return "\n".join(lines) + "\n"
+
+
+def collector_feed(path):
+    """Deck lines that hold the input stage's collector at its DC voltage in the whole amplifier.
+
+    The choke is open across the band, so the AC runs see only their port at c1_load.
+    """
+    voltages = operating_point(path)
+    name = f"xdut.{OPENING}"
+    if name not in voltages:
+        raise RawError(f"{path}: no {name}")
+    return "\n".join([
+        "* Written by molvga/model.py from the whole amplifier's operating point",
+        f"vfeed_{OPENING} feed_{OPENING} 0 dc {voltages[name]:.9g}",
+        f"lfeed_{OPENING} feed_{OPENING} {OPENING}_load 1u", ""])
 
 
 # BLOCK RUNS
@@ -366,7 +431,7 @@ def port_variables(run, block):
 
 
 def block_matrices(folder):
-    """ABCD of every block, the output stage and match in each range, from the opened amplifier's runs."""
+    """ABCD of every block, those of the output half in each range, from the opened amplifier's runs."""
     names = [net for ports in BLOCK_PORTS.values() for net, _ in ports]
     names += [f"i({sense})" for ports in BLOCK_PORTS.values() for _, sense in ports]
     names = list(dict.fromkeys(names))
@@ -409,10 +474,14 @@ def supply_current(path):
     return float(-1e3 * values[0])
 
 
+def output_half(matrices, range_name):
+    """The interstage, output stage and output match in one range, cascaded."""
+    return cascade(*(matrices[f"{block}_{range_name}"] for block in HALVES["output"][0]))
+
+
 def model_s21(matrices):
-    return {range_name: s21(cascade(matrices["mn_in"], matrices["in"], matrices["mn_mid"],
-                                    matrices[f"out_{range_name}"], matrices[f"mn_out_{range_name}"]))
-            for range_name in ("high", "low")}
+    front = cascade(*(matrices[block] for block in HALVES["input"][0]))
+    return {range_name: s21(cascade(front, output_half(matrices, range_name))) for range_name in ("high", "low")}
 
 
 
@@ -469,15 +538,15 @@ def perturbed_cells(netlist, pair, part, change=PERTURBATION):
 
 def range_figures(matrices, output_high, output_low):
     """Step (dB) and signed phase change (deg) at 60 GHz with the given output-stage matrices."""
-    front = cascade(matrices["mn_in"], matrices["in"], matrices["mn_mid"])
+    front = cascade(*(matrices[block] for block in HALVES["input"][0]))
     high = at_centre(s21(cascade(front, output_high)))
     low = at_centre(s21(cascade(front, output_low)))
     return float(db(high / low)), float(np.degrees(np.angle(high / low)))
 
 
 def output_matrices(folder):
-    """Output stage and match in each range, cascaded, from a run of the output half alone."""
-    names = ["b2", "c2", "rfout", "i(vsense_b2)", "i(vsense_c2)", "i(vsense_rfout)"]
+    """The output half in each range, cascaded, from a run of the output half alone."""
+    names = ["c1", "b2", "c2", "rfout", "i(vsense_c1)", "i(vsense_b2)", "i(vsense_c2)", "i(vsense_rfout)"]
     found = {}
     for range_name in ("high", "low"):
         drive = ac_run(Path(folder) / f"output_{range_name}_drive.raw", names)
@@ -493,8 +562,7 @@ def mismatch_sigmas(runs, matrices, opened):
     opened holds the include lines of the opened amplifier and its starting voltages in each range.
     """
     netlist = runs.netlist.read_text()
-    nominal = range_figures(matrices, cascade(matrices["out_high"], matrices["mn_out_high"]),
-                            cascade(matrices["out_low"], matrices["mn_out_low"]))
+    nominal = range_figures(matrices, output_half(matrices, "high"), output_half(matrices, "low"))
     found, step_variance, phase_variance = {}, 0.0, 0.0
     for name, pair, part, count, sigma in SENSITIVITIES:
         folder = runs.folder / name
@@ -519,13 +587,14 @@ def mismatch_sigmas(runs, matrices, opened):
 
 # STAGE RUNS
 
-LEVELS_DBM = (-32.0, -27.0, -22.0, -19.0, -16.5, -14.5, -12.5, -10.5, -8.5)  # available at RFIN
-DWELL = 0.6e-9  # each drive level
+LEVELS_DBM = (-40.0, -34.0, -27.0, -22.0, -19.0, -16.5, -14.5, -12.5, -10.5, -8.5)  # available at RFIN
+DWELL = 2e-9  # each drive level; the output half settles within 0.01 dB in 1.3 ns at tt
 RAMP = 0.05e-9
 WINDOW_PERIODS = 15
 START = 0.1e-9
 GAP = 0.3e-9
 TONE = "sin(2*3.141592653589793*60e9*time)"
+OMEGA = 2 * np.pi * CENTRE
 
 
 def reactance(name, first, second, value, frequency=CENTRE):
@@ -538,15 +607,32 @@ def reactance(name, first, second, value, frequency=CENTRE):
     return f"l{name} {first} {second} {value / omega:.6e}"
 
 
-def schedule(count, start):
+def shunt_admittance(name, node, admittance, frequency=CENTRE):
+    """Deck lines of a resistor and a capacitor or coil from node to ground with the given admittance.
+
+    Both branches return through 1 nF, so that the node keeps its DC from the circuit.
+    """
+    if admittance.real <= 0:
+        raise ModelError(f"the admittance {admittance:.4g} S has no positive conductance")
+    omega = 2 * np.pi * frequency
+    lines = [f"r{name} {node} {name}_block {1 / admittance.real:.6e} noisy=0", f"c{name}_block {name}_block 0 1n"]
+    if admittance.imag > 0:
+        lines.append(f"c{name}_shunt {node} 0 {admittance.imag / omega:.6e}")
+    elif admittance.imag < 0:
+        lines += [f"l{name}_shunt {node} {name}_coil {-1 / (omega * admittance.imag):.6e}",
+                  f"c{name}_coil {name}_coil 0 1n"]
+    return lines
+
+
+def schedule(count, start, dwell=DWELL):
     """Start and end of each drive level, and where the sequence has ramped down again."""
-    levels = [(start + index * DWELL, start + (index + 1) * DWELL) for index in range(count)]
+    levels = [(start + index * dwell, start + (index + 1) * dwell) for index in range(count)]
     return levels, levels[-1][1] + RAMP
 
 
-def envelope(name, amplitudes, start):
+def envelope(name, amplitudes, start, dwell=DWELL):
     """A PWL source that steps through amplitudes, one a dwell, ramped between levels."""
-    levels, end = schedule(len(amplitudes), start)
+    levels, end = schedule(len(amplitudes), start, dwell)
     points = [(0.0, 0.0), (start, 0.0)]
     for (begin, finish), amplitude in zip(levels, amplitudes):
         points += [(begin + RAMP, amplitude), (finish, amplitude)]
@@ -554,48 +640,51 @@ def envelope(name, amplitudes, start):
     return f"v{name} {name} 0 pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
 
 
-def input_drive(load, amplitudes):
-    """Deck lines of the input half's 50 ohm tone source and its load, the output stage's input impedance."""
+def input_drive(load, amplitudes, dwell=DWELL):
+    """Deck lines of the input half's 50 ohm tone source, and the output stage's input impedance at b2.
+
+    The interstage stays in the run as the input stage's load, so c1 keeps its real collector feed
+    and sees the output half's input impedance in the band.
+    """
     if load.real <= 0:
         raise ModelError(f"the output stage's input impedance {load:.4g} has no positive resistance")
-    stop = schedule(len(amplitudes), START)[1] + GAP
+    stop = schedule(len(amplitudes), START, dwell)[1] + GAP
     return "\n".join([
         "* Written by molvga/model.py from the block runs at this corner",
         "* 50 OHM SOURCE",
-        envelope("envelope_in", amplitudes, START),
+        envelope("envelope_in", amplitudes, START, dwell),
         f"btone_in tone_in 0 v = v(envelope_in)*{TONE}",
-        "vnoise_in tone_in noise_in dc 0 ac 0",
-        "rport_in noise_in rfin_port 50 noisy=0",
-        "* OUTPUT-STAGE INPUT AS LOAD",
-        f"rload_mid b2_load load_mid {load.real:.6e} noisy=0",
+        "rport_in tone_in rfin_port 50 noisy=0",
+        "* INTERSTAGE AS LOAD, OUTPUT-STAGE INPUT AT B2",
+        f"vjoin_{OPENING} {OPENING}_load {OPENING}_port 0",
+        f"rload_mid b2 load_mid {load.real:.6e} noisy=0",
         reactance("load_mid", "load_mid", "0", load.imag),
-        "rload_mid_dc b2_load 0 1g noisy=0",
+        "rload_mid_dc b2 0 1g noisy=0",
         "* OUTPUT MATCH LOAD",
         "rport_out rfout 0 50 noisy=0",
         f".csparam tstop={stop:.6e}", ""])
 
 
-def output_drive(source, amplitudes):
-    """Deck lines of the output half's source, the input half's output impedance, and its 50 ohm load."""
-    if source.real <= 0:
-        raise ModelError(f"the input half's output impedance {source:.4g} has no positive resistance")
-    stop = schedule(len(amplitudes), START)[1] + GAP
+def output_drive(source, amplitudes, dwell=DWELL):
+    """Deck lines of the output half's Norton source at c1 and its 50 ohm load.
+
+    The tone current is v(tone_drive) in amperes, in parallel with the input half's output admittance.
+    """
+    stop = schedule(len(amplitudes), START, dwell)[1] + GAP
     return "\n".join([
         "* Written by molvga/model.py from the block runs at this corner",
-        "* INPUT-HALF OUTPUT IMPEDANCE AS SOURCE",
-        envelope("envelope_drive", amplitudes, START),
+        "* INPUT-HALF OUTPUT AS NORTON SOURCE",
+        envelope("envelope_drive", amplitudes, START, dwell),
         f"btone_drive tone_drive 0 v = v(envelope_drive)*{TONE}",
-        "vnoise_drive tone_drive noise_drive dc 0 ac 0",
-        f"rsource_drive noise_drive source_drive {source.real:.6e} noisy=0",
-        reactance("source_drive", "source_drive", "source_block", source.imag),
-        "csource_block source_block b2_port 1n",
-        "rsource_block source_block 0 1g noisy=0",
+        f"bdrive 0 {OPENING}_port i = v(tone_drive)",
+        f"inoise_drive 0 {OPENING}_port dc 0 ac 0",
+        *shunt_admittance("source_drive", f"{OPENING}_port", source),
         "* 50 OHM LOAD",
         "rport_out rfout 0 50 noisy=0",
         f".csparam tstop={stop:.6e}", ""])
 
 
-def tone_gains(path, source, output, amplitudes, start):
+def tone_gains(path, source, output, amplitudes, start, dwell=DWELL, periods=WINDOW_PERIODS):
     """Complex gain from the tone source to output at each level, and how far it still moved in the level."""
     plots = [plot for plot in read_raw(path) if any(key.lower() == "time" for key in plot.vectors)]
     if len(plots) != 1:
@@ -604,9 +693,9 @@ def tone_gains(path, source, output, amplitudes, start):
     emf, response = vector(plots[0], source).real, vector(plots[0], output).real
     if not (np.all(np.isfinite(emf)) and np.all(np.isfinite(response))):
         raise RawError(f"{path}: NaN or infinite values")
-    span = WINDOW_PERIODS / CENTRE
+    span = periods / CENTRE
     gains, drift = [], 0.0
-    for (_, finish), amplitude in zip(schedule(len(amplitudes), start)[0], amplitudes):
+    for (_, finish), amplitude in zip(schedule(len(amplitudes), start, dwell)[0], amplitudes):
         if finish > time[-1]:
             raise RawError(f"{path}: the run ends at {time[-1]:.4g} s, before the level that ends at {finish:.4g} s")
         late, early = (finish - span, finish), (finish - 2 * span, finish - span)
@@ -616,6 +705,62 @@ def tone_gains(path, source, output, amplitudes, start):
         gains.append(phasor(time, response, late) / source_late)
         drift = max(drift, abs(float(db(gains[-1] / (phasor(time, response, early) / phasor(time, emf, early))))))
     return np.array(gains), drift
+
+
+# TRANSISTOR BRACKET
+
+BRACKET_CORNER = "tt"
+BRACKET_SMALL_DBM = -40.0  # the small-signal level ahead of the bracket
+BRACKET_STEP_DB = 1.0  # between the bracket's three levels, so that its half-width exceeds the row's 0.5 dB
+BRACKET_DWELL = 3e-9
+BRACKET_PERIODS = 30
+
+
+def whole_nodesets(path):
+    """.nodeset lines for the whole amplifier from its own operating point in another run."""
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in operating_point(path).items()
+             if name.startswith("xdut.") or name in SUPPLY_NODES]
+    if len(lines) < 20:
+        raise RawError(f"{path}: only {len(lines)} node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def bracket_drive(amplitudes):
+    """Deck lines of the bracket's tone source, one level a dwell."""
+    stop = schedule(len(amplitudes), START, BRACKET_DWELL)[1] + GAP
+    return "\n".join([
+        "* Written by molvga/model.py around the model's 1 dB compression point at this corner",
+        envelope("envelope_in", amplitudes, START, BRACKET_DWELL),
+        f"btone_in tone_in 0 v = v(envelope_in)*{TONE}",
+        f".csparam tstop={stop:.6e}", ""])
+
+
+def bracket_levels(input_p1db_dbm):
+    """Available input levels of the bracket run: the small-signal level, then three around the model's point."""
+    return [BRACKET_SMALL_DBM] + [input_p1db_dbm + step * BRACKET_STEP_DB for step in (-1, 0, 1)]
+
+
+def bracket_figures(path, levels, op1db_dbm):
+    """Figures of the bracket run against the model's output 1 dB point."""
+    emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.array(levels) / 10))
+    gains, drift = tone_gains(path, "tone_in", "rfout", emf, START, BRACKET_DWELL, BRACKET_PERIODS)
+    gains_db = 20 * np.log10(2 * np.abs(gains))
+    point = bracket_point(levels[1:], gains_db[1:], gains_db[0], op1db_dbm)
+    found = {"bracket_gain_db": float(gains_db[0]), "bracket_drift_db": drift, "op1db_error_db": point["error_db"]}
+    if point["inside"]:
+        found["tran_op1db_dbm"] = point["output_dbm"]
+    return found
+
+
+def transistor_bracket(runs, input_p1db_dbm, op1db_dbm):
+    """The whole amplifier on transistors at a small-signal level and three levels around the model's
+    1 dB point, and the distance between the two 1 dB points."""
+    levels = bracket_levels(input_p1db_dbm)
+    emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.array(levels) / 10))
+    (runs.folder / "bracket_drive.sp").write_text(bracket_drive(emf))
+    (runs.folder / "bracket_nodeset.sp").write_text(whole_nodesets(runs.folder / "amp_op_high.raw"))
+    runs.simulate("bracket", "bracket.inc", extra=f".include {runs.folder / 'bracket_nodeset.sp'}")
+    return bracket_figures(runs.folder / "bracket.raw", levels, op1db_dbm)
 
 
 # COMMAND LINE
@@ -636,21 +781,20 @@ def echoed(log, names):
     return found
 
 
-def voltage_gain(abcd, source, load):
-    """Voltage across load per volt of source EMF behind source."""
-    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
-    return load / (a * load + b + c * source * load + d * source)
-
-
 def figures(runs):
     """Every figure of the model at the corner of the runs."""
     runs.simulate("amp", "amp.inc")
     (runs.folder / "opened.sp").write_text(opened_amplifier())
     opened = {}
     for range_name in ("high", "low"):
-        (runs.folder / f"nodeset_{range_name}.sp").write_text(nodesets(runs.folder / f"amp_op_{range_name}.raw"))
-        opened[range_name] = f".include {runs.folder / 'opened.sp'}\n.include {runs.folder / f'nodeset_{range_name}.sp'}"
-        runs.simulate(f"blocks_{range_name}", f"blocks_{range_name}.inc", extra=opened[range_name])
+        operating = runs.folder / f"amp_op_{range_name}.raw"
+        (runs.folder / f"nodeset_{range_name}.sp").write_text(nodesets(operating))
+        (runs.folder / f"feed_{range_name}.sp").write_text(collector_feed(operating))
+        opened[range_name] = "\n".join(f".include {runs.folder / name}" for name in
+                                       ("opened.sp", f"nodeset_{range_name}.sp", f"feed_{range_name}.sp"))
+        log = runs.simulate(f"blocks_{range_name}", f"blocks_{range_name}.inc", extra=opened[range_name])
+        if range_name == "high":
+            input_noise = echoed(log, ("input_noise",))["input_noise"] ** 2
     transistors = amplifier_s21(runs.folder)
     matrices = block_matrices(runs.folder)
     model = model_s21(matrices)
@@ -667,34 +811,40 @@ def figures(runs):
         found.update(mismatch_sigmas(runs, matrices, opened))
 
     # the two halves at 60 GHz, each between its real source and load
-    first = at_centre(cascade(matrices["mn_in"], matrices["in"], matrices["mn_mid"]))
-    second = at_centre(cascade(matrices["out_high"], matrices["mn_out_high"]))
-    load = complex(input_impedance(second, Z0))
-    source = complex(output_impedance(first, Z0))
-    first_gain = complex(voltage_gain(first, Z0, load))
-    second_gain = complex(voltage_gain(second, source, Z0))
-    coupling = (source + load) / load
-    if abs(2 * first_gain * coupling * second_gain / at_centre(model["high"]) - 1) > 1e-6:
+    first = at_centre(cascade(*(matrices[block] for block in HALVES["input"][0])))
+    second = at_centre(output_half(matrices, "high"))
+    output_stage = at_centre(cascade(matrices["out_high"], matrices["mn_out_high"]))
+    split = Split.at_opening(first, second)
+    if abs(2 * split.first_gain * split.coupling * split.second_gain / at_centre(model["high"]) - 1) > 1e-6:
         raise ModelError("the two halves do not multiply to the cascade")
+    source, coupling = split.source, split.coupling
+    first_gain, second_gain = split.first_gain, split.second_gain
 
-    # noise and compression of each half, between its real source and load
-    emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.array(LEVELS_DBM) / 10))
-    drive = emf * abs(first_gain * coupling)
+    # noise of each half, referred to its noiseless source
     check = echoed(runs.simulate("noise_check", "noise_check.inc"), ("rsil_noise_ratio",))
     if abs(check["rsil_noise_ratio"] - 1) > 0.02:
         raise ModelError(f"rsil thermal noise is {check['rsil_noise_ratio']:.3f} of 4kTR, so .noise cannot be trusted")
-    noise = {}
-    for half, lines in (("input", input_drive(load, emf)), ("output", output_drive(source, drive))):
+
+    # compression of each half, between its real source and load
+    emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.array(LEVELS_DBM) / 10))
+    drive = emf * abs(first_gain * coupling)
+    bias = operating_point(runs.folder / "amp_op_high.raw")
+    held = f"vhold_bias_out bias_out 0 dc {bias['xdut.bias_out']:.9g}" if "xdut.bias_out" in bias else None
+    if held is None:
+        raise ModelError("the whole amplifier's operating point has no bias_out")
+    drives = {"input": input_drive(complex(input_impedance(output_stage, Z0)), emf) + held + "\n",
+              "output": output_drive(source, drive)}
+    for half, lines in drives.items():
         (runs.folder / f"{half}_half.sp").write_text(opened_amplifier(half=half))
         (runs.folder / f"{half}_nodeset.sp").write_text(nodesets(runs.folder / "amp_op_high.raw", half))
         (runs.folder / f"stage_{half}_drive.sp").write_text(lines)
         includes = f".include {runs.folder / f'{half}_half.sp'}\n.include {runs.folder / f'{half}_nodeset.sp'}"
         log = runs.simulate(f"stage_{half}", f"stage_{half}.inc", extra=includes)
-        noise[half] = echoed(log, ("input_noise",))["input_noise"] ** 2
-    factors = [noise_factor(noise["input"], Z0), noise_factor(noise["output"], source.real)]
+    output_noise = echoed(log, ("input_noise",))["input_noise"] ** 2
+    factors = [noise_factor(input_noise, Z0), current_noise_factor(output_noise, source.real)]
     found["model_nf_db"] = float(10 * np.log10(friis(factors, [float(available_gain(first, Z0))])))
 
-    gains_in, drift_in = tone_gains(runs.folder / "stage_input.raw", "tone_in", "b2_load", emf, START)
+    gains_in, drift_in = tone_gains(runs.folder / "stage_input.raw", "tone_in", OPENING, emf, START)
     gains_out, drift_out = tone_gains(runs.folder / "stage_output.raw", "tone_drive", "rfout", drive, START)
     found["tran_gain_error_db"] = max(abs(float(db(gains_in[0] / first_gain))), abs(float(db(gains_out[0] / second_gain))))
     found["compression_drift_db"] = max(drift_in, drift_out)
@@ -713,6 +863,9 @@ def figures(runs):
             break
         rows.append(f"{float(available_dbm(level)):.4f},{float(available_dbm(level)) + gain_db + squeeze:.4f},{gain_db + squeeze:.4f}")
     (runs.folder / "model_compression.csv").write_text("\n".join(rows) + "\n")
+
+    if os.environ.get("SIGNOFF_CORNER") == BRACKET_CORNER:
+        found.update(transistor_bracket(runs, found["input_p1db_dbm"], found["op1db_dbm"]))
     return found
 
 

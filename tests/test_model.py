@@ -165,8 +165,11 @@ def test_power_units():
 
 # BLOCK RUNS
 
+NETS = ["rfin", "b1", "c1_load", "c1", "b2", "c2", "rfout"]
+
+
 def block_folder(folder, skip=()):
-    names = ["rfin", "b1", "c1", "b2_load", "b2", "c2", "rfout"]
+    names = list(NETS)
     names += [f"i(vsense_{net})" for net in names]
     frequency = model.FREQUENCIES
     rng = np.random.default_rng(1)
@@ -182,7 +185,8 @@ def block_folder(folder, skip=()):
 def test_block_runs_give_every_matrix(tmp_path):
     block_folder(tmp_path)
     matrices = model.block_matrices(tmp_path)
-    assert sorted(matrices) == ["in", "mn_in", "mn_mid", "mn_out_high", "mn_out_low", "out_high", "out_low"]
+    assert sorted(matrices) == ["in", "mn_in", "mn_mid_high", "mn_mid_low", "mn_out_high", "mn_out_low", "out_high",
+                                "out_low"]
 
 
 def test_missing_block_run_fails(tmp_path):
@@ -202,7 +206,7 @@ def test_block_run_with_nan_fails(tmp_path):
     block_folder(tmp_path)
     path = tmp_path / "blocks_high_in.raw"
     vectors = {"frequency": model.FREQUENCIES.astype(complex)}
-    for name in ["rfin", "b1", "c1", "b2_load", "b2", "c2", "rfout"]:
+    for name in NETS:
         vectors[name] = np.full(9, np.nan + 0j)
         vectors[f"i(vsense_{name})"] = np.ones(9, complex)
     write_raw(path, vectors)
@@ -265,10 +269,14 @@ def test_missing_echoed_figure_fails(tmp_path):
 def test_opened_amplifier_senses_every_block_port():
     lines = model.opened_amplifier().splitlines()
     senses = {line.split()[0] for line in lines if line.startswith("vsense_")}
-    assert senses == {f"vsense_{net}" for net in ("rfin", "b1", "c1", "b2_load", "b2", "c2", "rfout")}
-    words = {line.split()[0]: line.split() for line in lines if line.startswith("x")}
-    assert words["xmnmid"][2] == "b2_load_x" and words["xout"][1] == "b2"
+    assert senses == {f"vsense_{net}" for net in NETS}
+    words = {line.split()[0]: line.split() for line in lines if line.startswith(("x", "v"))}
+    assert words["xin"][2] == "c1_load_x" and words["vsense_c1_load"][1:3] == ["c1_load_x", "c1_load"]
+    assert words["vsense_c1"][1:3] == ["c1_port", "c1"] and words["xmnmid"][1] == "c1"
+    assert words["xmnmid"][2] == "b2_x" and words["xout"][1] == "b2"
     assert words["xin"][1] == "b1" and words["xmnin"][2] == "b1_x"
+    # the two sides of the opening share no net
+    assert "c1_load" not in words["xmnmid"] and "c1" not in words["xin"][1:3]
     # everything off the signal path is kept as the top level has it
     assert words["xbias"][1:4] == ["iref", "vcc", "0"]
 
@@ -296,3 +304,105 @@ def test_supply_current_from_the_operating_point(tmp_path):
     write_raw(path, {"v(vcc)": np.array([2.5])}, plotname="Operating Point")
     with pytest.raises(RawError):
         model.supply_current(path)
+
+
+def test_halves_leave_out_each_other():
+    input_half = {line.split()[0] for line in model.opened_amplifier(half="input").splitlines()[1:]}
+    output_half = {line.split()[0] for line in model.opened_amplifier(half="output").splitlines()[1:]}
+    assert {"xmnin", "xin", "xmnmid", "xmnout"} <= input_half and "xout" not in input_half
+    assert {"xmnmid", "xout", "xmnout"} <= output_half and not {"xmnin", "xin", "vsense_c1_load"} & output_half
+
+
+def test_opening_elsewhere_fails(tmp_path):
+    text = (ROOT / "ip" / "molvga.sp").read_text()
+    path = tmp_path / "molvga.sp"
+    path.write_text(text.replace(" c1 ", " cx1 "))
+    with pytest.raises(model.ModelError, match="c1 into the interstage"):
+        model.opened_amplifier(path)
+
+
+def test_collector_feed_holds_the_operating_point(tmp_path):
+    path = tmp_path / "amp_op_high.raw"
+    write_raw(path, {"v(xdut.c1)": np.array([2.409]), "v(xdut.b2)": np.array([0.875])}, plotname="Operating Point")
+    lines = model.collector_feed(path).splitlines()
+    source = next(line.split() for line in lines if line.startswith("vfeed_c1"))
+    choke = next(line.split() for line in lines if line.startswith("lfeed_c1"))
+    assert float(source[-1]) == pytest.approx(2.409) and source[1] == choke[1] and choke[2] == "c1_load"
+    write_raw(path, {"v(xdut.b2)": np.array([0.875])}, plotname="Operating Point")
+    with pytest.raises(RawError, match="xdut.c1"):
+        model.collector_feed(path)
+
+
+def test_norton_source_lines():
+    admittance = 1.43e-3 + 11.4e-3j
+    lines = {line.split()[0]: line.split() for line in model.shunt_admittance("s", "c1_port", admittance)}
+    assert float(lines["rs"][3]) == pytest.approx(1 / 1.43e-3)
+    assert float(lines["cs_shunt"][3]) == pytest.approx(11.4e-3 / (2 * np.pi * 60e9))
+    assert lines["rs"][2] == lines["cs_block"][1]  # the resistor returns through the DC block
+    coil = {line.split()[0]: line.split() for line in model.shunt_admittance("s", "n", 2e-3 - 5e-3j)}
+    assert float(coil["ls_shunt"][3]) == pytest.approx(1 / (2 * np.pi * 60e9 * 5e-3))
+    with pytest.raises(model.ModelError, match="conductance"):
+        model.shunt_admittance("s", "n", -1e-3 + 1e-3j)
+
+
+def test_current_noise_factor_matches_the_voltage_form():
+    source = 30 - 80j
+    current = 3e-24
+    voltage = current * abs(source) ** 2
+    assert model.current_noise_factor(current, (1 / source).real) == pytest.approx(model.noise_factor(voltage, source.real))
+    assert model.current_noise_factor(4 * model.BOLTZMANN * model.T0 * 2e-3, 2e-3) == pytest.approx(2.0)
+
+
+def test_split_at_the_opening_multiplies_to_the_cascade():
+    first = t_attenuator(3.0) @ series(10 + 40j) @ shunt(0.002 + 0.01j)
+    second = shunt(0.03 - 0.02j) @ series(5 + 20j) @ t_attenuator(6.0)
+    split = model.Split.at_opening(first, second)
+    whole = model.s21(model.cascade(first, second))
+    assert 2 * split.first_gain * split.coupling * split.second_gain == pytest.approx(whole, rel=1e-12)
+    # the Norton current of the input half, split between its own admittance and the load
+    assert split.coupling == pytest.approx(split.source + 1 / split.load)
+    assert split.load == pytest.approx(model.input_impedance(second, Z0))
+
+
+# TRANSISTOR BRACKET
+
+def bracket_raw(path, levels, gains_db, step=0.5e-12, source_scale=1.0):
+    """A bracket run: the source tone at each level and the output at the given transducer gain."""
+    emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.array(levels) / 10))
+    windows, stop = model.schedule(len(levels), model.START, model.BRACKET_DWELL)
+    time = np.arange(0, stop + model.GAP, step)
+    # the envelope and the gain step where the deck's PWL source ramps, after each level's window
+    corners = [0.0] + [time for begin, end in windows for time in (begin + model.RAMP, end)] + [stop]
+    envelope = np.interp(time, corners, [0.0] + [value * source_scale for value in emf for _ in range(2)] + [0.0])
+    gain = np.interp(time, corners[1:-1], [10 ** (value / 20) / 2 for value in gains_db for _ in range(2)])
+    tone = np.sin(2 * np.pi * 60e9 * time)
+    write_raw(path, {"time": time, "v(tone_in)": envelope * tone, "v(rfout)": envelope * gain * np.sin(2 * np.pi * 60e9 * time - 1.0)},
+              plotname="Transient Analysis")
+
+
+def test_bracket_reads_the_transistor_point(tmp_path):
+    levels = model.bracket_levels(-15.0)
+    assert levels == [model.BRACKET_SMALL_DBM, -16.0, -15.0, -14.0]
+    path = tmp_path / "bracket.raw"
+    bracket_raw(path, levels, [25.0, 24.4, 24.2, 23.8])
+    found = model.bracket_figures(path, levels, 9.0)
+    # compression 0.6, 0.8, 1.2 dB: 1 dB is reached half way from -15 to -14 dBm, so at 9.5 dBm out
+    assert found["bracket_gain_db"] == pytest.approx(25.0, abs=0.01)
+    assert found["tran_op1db_dbm"] == pytest.approx(9.5, abs=0.03)
+    assert found["op1db_error_db"] == pytest.approx(0.5, abs=0.03)
+    swapped = model.bracket_figures(path, levels, 10.0)
+    assert swapped["op1db_error_db"] == pytest.approx(0.5, abs=0.03)
+    assert found["bracket_drift_db"] < 1e-3
+
+
+def test_bracket_missing_or_garbled_run_fails(tmp_path):
+    levels = model.bracket_levels(-15.0)
+    with pytest.raises(RawError):
+        model.bracket_figures(tmp_path / "bracket.raw", levels, 9.0)
+    path = tmp_path / "bracket.raw"
+    path.write_bytes(b"Title: x\nPlotname: Transient Analysis\ngarbage\n")
+    with pytest.raises(RawError):
+        model.bracket_figures(path, levels, 9.0)
+    bracket_raw(path, levels, [25.0, 24.4, 24.2, 23.8], source_scale=0.5)
+    with pytest.raises(RawError, match="not"):
+        model.bracket_figures(path, levels, 9.0)
