@@ -226,11 +226,14 @@ def windows(config):
 
 
 def model_points(folder, corners):
-    """The model's output 1 dB point at each corner from its signoff sim, or why there is none."""
+    """The model's output 1 dB point at each corner from its signoff sim, or why there is none.
+
+    Only the runs are read. A row that the model misses, or one that signoff sim judges at a corner
+    outside its own (op1db_agreement beyond tt), is not a failed run.
+    """
     folder = Path(folder)
-    command, output, status, table = read_sim(folder)
-    judged = judge_sim(output, status, table)
-    points, failures = {}, []
+    command, _, status, _ = read_sim(folder)
+    points = {}
     for corner in corners:
         run_folder = folder / "spec" / MODEL_BENCH / corner
         if not run_folder.is_dir():
@@ -239,8 +242,7 @@ def model_points(folder, corners):
         run = read_run(run_folder)
         failure = run.failure or ("" if MODEL_FIGURE in run.figures else f"no {MODEL_FIGURE}")
         points[corner] = (np.nan, failure) if failure else (run.figures[MODEL_FIGURE], "")
-    named = {corner for corner, (_, failure) in points.items() if failure}
-    failures = [failure for failure in judged.failures if not any(f" {corner}:" in failure for corner in named)]
+    failures = [] if status in (0, 1) else [f"signoff sim exited {status}"]
     return command, points, failures
 
 

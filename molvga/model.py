@@ -685,7 +685,7 @@ def output_drive(source, amplitudes, dwell=DWELL):
 
 
 def tone_gains(path, source, output, amplitudes, start, dwell=DWELL, periods=WINDOW_PERIODS):
-    """Complex gain from the tone source to output at each level, and how far it still moved in the level."""
+    """Complex gain from the tone source to output at each level, and how far it still moved in each level."""
     plots = [plot for plot in read_raw(path) if any(key.lower() == "time" for key in plot.vectors)]
     if len(plots) != 1:
         raise RawError(f"{path}: {len(plots)} transient plots, not one")
@@ -694,7 +694,7 @@ def tone_gains(path, source, output, amplitudes, start, dwell=DWELL, periods=WIN
     if not (np.all(np.isfinite(emf)) and np.all(np.isfinite(response))):
         raise RawError(f"{path}: NaN or infinite values")
     span = periods / CENTRE
-    gains, drift = [], 0.0
+    gains, drifts = [], []
     for (_, finish), amplitude in zip(schedule(len(amplitudes), start, dwell)[0], amplitudes):
         if finish > time[-1]:
             raise RawError(f"{path}: the run ends at {time[-1]:.4g} s, before the level that ends at {finish:.4g} s")
@@ -703,8 +703,20 @@ def tone_gains(path, source, output, amplitudes, start, dwell=DWELL, periods=WIN
         if abs(abs(source_late) - amplitude) > 1e-2 * amplitude:
             raise RawError(f"{path}: the tone at {source} is {abs(source_late):.4g} V, not {amplitude:.4g} V")
         gains.append(phasor(time, response, late) / source_late)
-        drift = max(drift, abs(float(db(gains[-1] / (phasor(time, response, early) / phasor(time, emf, early))))))
-    return np.array(gains), drift
+        drifts.append(abs(float(db(gains[-1] / (phasor(time, response, early) / phasor(time, emf, early))))))
+    return np.array(gains), np.array(drifts)
+
+
+def settling(drifts, amplitudes, reach):
+    """Largest drift of the levels up to the first one at or beyond reach, which the 1 dB point depends on.
+
+    Levels far past the 1 dB point can settle slowly or not at all (the output half at ff_cold) and
+    have no bearing on it.
+    """
+    amplitudes = np.asarray(amplitudes, float)
+    beyond = np.flatnonzero(amplitudes >= reach)
+    last = beyond[0] if len(beyond) else len(amplitudes) - 1
+    return float(np.max(np.asarray(drifts, float)[:last + 1]))
 
 
 # TRANSISTOR BRACKET
@@ -743,10 +755,11 @@ def bracket_levels(input_p1db_dbm):
 def bracket_figures(path, levels, op1db_dbm):
     """Figures of the bracket run against the model's output 1 dB point."""
     emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.array(levels) / 10))
-    gains, drift = tone_gains(path, "tone_in", "rfout", emf, START, BRACKET_DWELL, BRACKET_PERIODS)
+    gains, drifts = tone_gains(path, "tone_in", "rfout", emf, START, BRACKET_DWELL, BRACKET_PERIODS)
     gains_db = 20 * np.log10(2 * np.abs(gains))
     point = bracket_point(levels[1:], gains_db[1:], gains_db[0], op1db_dbm)
-    found = {"bracket_gain_db": float(gains_db[0]), "bracket_drift_db": drift, "op1db_error_db": point["error_db"]}
+    found = {"bracket_gain_db": float(gains_db[0]), "bracket_drift_db": float(np.max(drifts)),
+             "op1db_error_db": point["error_db"]}
     if point["inside"]:
         found["tran_op1db_dbm"] = point["output_dbm"]
     return found
@@ -844,12 +857,12 @@ def figures(runs):
     factors = [noise_factor(input_noise, Z0), current_noise_factor(output_noise, source.real)]
     found["model_nf_db"] = float(10 * np.log10(friis(factors, [float(available_gain(first, Z0))])))
 
-    gains_in, drift_in = tone_gains(runs.folder / "stage_input.raw", "tone_in", OPENING, emf, START)
-    gains_out, drift_out = tone_gains(runs.folder / "stage_output.raw", "tone_drive", "rfout", drive, START)
+    gains_in, drifts_in = tone_gains(runs.folder / "stage_input.raw", "tone_in", OPENING, emf, START)
+    gains_out, drifts_out = tone_gains(runs.folder / "stage_output.raw", "tone_drive", "rfout", drive, START)
     found["tran_gain_error_db"] = max(abs(float(db(gains_in[0] / first_gain))), abs(float(db(gains_out[0] / second_gain))))
-    found["compression_drift_db"] = max(drift_in, drift_out)
     stages = [(Stage(emf, gains_in), gains_in[0]), (Stage(drive, gains_out), gains_out[0])]
     point = one_db_input(stages, [coupling])
+    found["compression_drift_db"] = max(settling(drifts_in, emf, point), settling(drifts_out, drive, point * abs(first_gain * coupling)))
     gain_db = found["model_gain_high_db"]
     found["input_p1db_dbm"] = float(available_dbm(point))
     found["op1db_dbm"] = found["input_p1db_dbm"] + gain_db - COMPRESSION_DB

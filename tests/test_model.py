@@ -406,3 +406,12 @@ def test_bracket_missing_or_garbled_run_fails(tmp_path):
     bracket_raw(path, levels, [25.0, 24.4, 24.2, 23.8], source_scale=0.5)
     with pytest.raises(RawError, match="not"):
         model.bracket_figures(path, levels, 9.0)
+
+
+def test_settling_reads_the_levels_up_to_the_one_db_point():
+    amplitudes = [0.01, 0.02, 0.05, 0.1, 0.2]
+    assert model.settling([0.001, 0.004, 0.002, 0.9, 0.5], amplitudes, 0.04) == pytest.approx(0.004)
+    assert model.settling([0.001, 0.002, 0.006, 0.9, 0.5], amplitudes, 0.04) == pytest.approx(0.006)
+    assert model.settling([0.001, 0.002, 0.006, 0.9, 0.5], amplitudes, 0.06) == pytest.approx(0.9)
+    # a point beyond every level reads them all
+    assert model.settling([0.3, 0.002, 0.006, 0.01, 0.02], amplitudes, 1.0) == pytest.approx(0.3)

@@ -170,29 +170,45 @@ The benches are plain ngspice decks in `benches/`. Each feeds IREF from a 100 uA
 ## Model
 
 `molvga/model.py` is the amplifier's model, run by the command bench `model` at every corner.
-It opens the top level between the interstage and the output stage, with a 0 V sense source at
-every block port, so that each half sits between its real source and load with the whole
-circuit's bias and supply network. AC runs that drive each half from either end give the ABCD
-matrix of every block: the input match, the input stage, the interstage, and the output stage and
-output match in each range. Their cascade gives gain and phase at 60 GHz in each range, the step
-and the phase change. The bench also runs the whole amplifier and prints `gain_error_db`, the
-larger model-to-transistor gain difference of the two ranges. Every block run starts from the
-whole amplifier's operating point in the same range (`.nodeset`), since opening the amplifier at
-b2 moves no DC node.
+It opens the top level at c1, the collector of the input stage's CB device, with a 0 V sense
+source at every block port. The input half (molvga_mn_in and molvga_in) and the output half
+(molvga_mn_mid, molvga_out and molvga_mn_out) then each sit with the whole circuit's bias and
+supply network. The CB device is close to a current source, so the output half keeps the
+interstage and the output stage's choke-fed base at every frequency, DC included. AC runs that
+drive each half from either end give the ABCD matrix of every block, with the input stage's
+collector held at its DC voltage by an ideal source behind a 1 uH choke. Their cascade gives gain
+and phase at 60 GHz in each range, the step and the phase change. The bench also runs the whole
+amplifier and prints `gain_error_db`, the larger model-to-transistor gain difference of the two
+ranges. Every block run starts from the whole amplifier's operating point in the same range
+(`.nodeset`).
 
-- Noise: .noise of each half at 60 GHz, referred to a noiseless source (50 ohm for the input half,
-  the input half's output impedance for the output half), cascaded with the input half's
-  available gain.
-- Compression: a transient of each half at 60 GHz through nine drive levels of 0.6 ns, from
-  -32 to -8.5 dBm available at RFIN. The input half is loaded by the output stage's input
-  impedance and the output half is driven through the input half's output impedance, both
-  written as a resistor and a capacitor or coil at 60 GHz from the AC runs. Each half's gain
-  against its drive is interpolated in the square of the amplitude, and the two are cascaded to
-  the input power at which the total gain has fallen 1 dB. `op1db_dbm` is the output power there.
+- Noise: .noise of the input half at 60 GHz into a noiseless port at c1, referred to a noiseless
+  50 ohm source, and .noise of the output half referred to its Norton source below. Each noise
+  factor is taken at its real source admittance and cascaded with the input half's available
+  gain.
+- Compression: a transient of each half at 60 GHz through ten drive levels of 2 ns, from -40 to
+  -8.5 dBm available at RFIN, with the trapezoidal rule. The input half drives the interstage,
+  which the output stage's input impedance ends at b2, and the output half is driven at c1 by a
+  tone current in parallel with the input half's output admittance (a resistor and a capacitor at
+  60 GHz, both returned through 1 nF). Each half's gain against its drive is interpolated in the
+  square of the amplitude, and the two are cascaded to the input power at which the total gain
+  has fallen 1 dB. `op1db_dbm` is the output power there. `compression_drift_db` is the largest
+  change of a half's gain over the last 0.25 ns of a level, up to the 1 dB point.
+- Transistor bracket (at tt): the whole amplifier on transistors in one transient, at -40 dBm and
+  then 3 ns at each of three levels 1 dB apart around the model's input 1 dB point.
+  `tran_op1db_dbm` is the transistors' output 1 dB point interpolated between them, and
+  `op1db_error_db` its distance from `op1db_dbm` (own row `op1db_agreement`, at most 0.5 dB). A
+  transistor point outside the bracket cannot be placed, and the figure is then the bracket's
+  half-width plus the distance, extended from the two nearest levels, to where the transistors
+  reach 1 dB, so at least 1 dB.
 - Mismatch (at tt, where the 300-sample record stands): five sensitivity runs with one pair's
   signal or dump side at 1.1 times its area, or one degeneration 10% longer, give the step and
   phase sigma from the kit's sigmas (5% for the four draws of a side, 1.2% for rsil).
 
+`make compression` runs the transistor power sweep and the model at all five corners, and its
+record, "Gain compression at 60 GHz, high range", sets the two output 1 dB points side by side.
+
 The model's own arithmetic has pytest cases (`tests/test_model.py`): two attenuators in cascade,
-a cubic stage whose 1 dB point is known in closed form, two stages in both orders, block matrices
-recovered from two runs, and missing, garbled or failed block runs, which must fail.
+the two halves of a split multiplying to the whole, a cubic stage whose 1 dB point is known in
+closed form, two stages in both orders, block matrices recovered from two runs, the bracket read
+from a synthetic run, and missing, garbled or failed block and bracket runs, which must fail.
