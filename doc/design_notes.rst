@@ -277,18 +277,23 @@ Half-degeneration fault lost at ff_hot
 Block runs lost at the hot corners
   The model's block runs first started from nothing, like every bench. At ss_hot and ff_hot a
   sensitivity run (one pair's devices at 1.1 times their area) lost its operating point, and so
-  did the model run with the doubled mirror reference at ss_hot. Opening the amplifier at b2
-  moves no DC node, so every block run now starts from the whole amplifier's operating point
-  in the same range at the same corner (``.nodeset`` on every node, thermal nodes included).
+  did the model run with the doubled mirror reference at ss_hot. Every block run now starts
+  from the whole amplifier's operating point in the same range at the same corner (``.nodeset``
+  on every node, thermal nodes included). Opening the amplifier at c1 moves its DC nodes little,
+  since the interstage feeds its own side of c1 and the model holds the input stage's side at its
+  DC voltage.
   Both hot corners then converge, ff_hot through gmin stepping at each analysis. The whole
   amplifier's own run still starts from nothing and stays under ``op_extracted``.
 
 Compression runs too slow
   With both halves in one transient, nine to twelve drive levels took about 8 minutes at tt,
   and the model bench runs at five corners and again under the planted fault. Each half now
-  runs alone, the input half without the output stage (its heaviest part), which brings the
-  bench to about 5 to 6 minutes. The trapezoidal method with 1 ps steps was tried and was no
-  faster, and its sampling read the tone 1.1% low.
+  runs alone, the input half without the output stage (its heaviest part). The trapezoidal
+  method with 1 ps steps was tried and was no faster, and its sampling read the tone 1.1% low.
+  Since the model runs ten levels of 2 ns with the trapezoidal rule at 0.5 ps, the input half
+  takes about 0.8 minutes and the output half about 2.7 minutes on one core. The bench takes
+  8.2 minutes at tt, of which the transistor bracket is 1.5 minutes and the mismatch sensitivity runs
+  2 minutes, and 3.9 minutes at ss_hot (``signoff sim signoff/molvga.toml model`` at 77d038f).
 
 Output compression at ss_hot
   The model gives 2.9 dBm of OP1dB at ss_hot against the 4 dBm limit. The gain there is 17 dB,
@@ -296,23 +301,124 @@ Output compression at ss_hot
   the output reaches 1 dB of compression at a low power. Three attempts on copies, each a bias
   change within the 110 mW supply limit, stay below the limit at ss_hot: the input CE at
   12 mA, the output CE at 28 mA, and both raised together (``make op1db-attempts``, record
-  ``doc/runs/op1db_attempts.txt``). The row stays pending with its figure.
+  ``doc/runs/op1db_attempts.txt``). The row stays pending with its figure. Since the CE bases
+  take their bias through chokes, the model gives 5.74 dBm at ss_hot and the whole
+  amplifier on transistors 5.64 dBm (see "Model optimistic on compression").
 
 Lowest drive level in the faulted copy
   The model takes its lowest drive level (-32 dBm) as small signal and stops when the next one
   (-27 dBm) differs from it by more than 0.05 dB. With the planted fault (both CE currents
   halved) the input half at ff_cold compresses by 0.051 dB at -27 dBm, so that run stopped with
   an error (CI run of 1287180). The circuit itself stays inside the check there, but only just
-  (0.027 dB in the input half and 0.043 dB in the output half). Starting the levels lower would
-  mend it and was not done, so the fault's run at ff_cold gives no figure.
+  (0.027 dB in the input half and 0.043 dB in the output half). The levels now start at -40 dBm
+  with the check against -34 dBm, where a stage compresses about a quarter as much as at
+  -28 dBm. The faulted copy at ff_cold now gives a figure, 10.47 dBm against 11.17 dBm without
+  the fault (model bench on a copy of 77d038f with the fault's patch applied), and its input half
+  reads 0.012 dB between the two lowest levels and its output half 0.017 dB.
 
 Model optimistic on compression
-  The model reads OP1dB 1.9 dB above the transistor sweep at tt (7.9 against 6.0 dBm) and
-  0.6 dB above it at ss_cold (5.8 against 5.3 dBm; ``make compression``). Its drive levels last
-  0.6 ns and the gain of both halves is still falling at the end of each (by up to 0.18 dB
-  between windows), while the sweep holds a level 8 ns, where the gain moves by at most
-  0.04 dB up to the 1 dB point. Longer levels would cost CI time in every model run. Not mended;
-  the datasheet gives both figures.
+  On the circuit with resistor-fed CE bases the model read OP1dB 1.9 dB above the transistor
+  sweep at tt (7.9 against 6.0 dBm) and 0.6 dB above it at ss_cold (5.8 against 5.3 dBm;
+  ``make compression``). Measured on that circuit at tt, levels of 2.5 ns in place of 0.6 ns
+  took 0.3 dB off the model's figure (7.59 dBm), the trapezoidal rule in place of gear 0.3 dB
+  (7.58 dBm), and both 0.6 dB (7.26 dBm). The remaining 1.2 dB came from the split at the
+  output-stage base: inside the amplifier the output stage compressed 0.44, 0.89 and 1.66 dB at
+  base amplitudes of 45, 63 and 87 mV, and in the model's output half 0.27, 0.49 to 0.78 and
+  1.23 dB.
+
+  The cause is the base node's termination below the band. The model drove the output half
+  through 1 nF from a resistor and a coil or capacitor fitted at 60 GHz. Over a level, that
+  capacitor holds the base's mean voltage, while in the amplifier the base feed lets it fall
+  under drive, so the real stage compresses earlier. Trials on the present circuit at tt, each a
+  transient of 2.5 ns levels read at a base amplitude of 95 mV (schematic cells, molvga_out
+  extracted), show which termination matters:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Output stage driven as
+       - Compression (dB)
+       - Fall of the base's mean voltage (mV)
+       - Base voltage at 120 GHz (mV)
+     * - inside the whole amplifier
+       - 1.10
+       - 2.3
+       - 11.6
+     * - output half from c1, Norton source at 60 GHz
+       - 1.09
+       - 2.4
+       - 10.5
+     * - the same, cold end of the base choke held by 1 nF
+       - 0.93
+       - 0.3
+       - 10.3
+     * - split at b2, 60 GHz source through 1 nF, ideal DC feed
+       - 1.01
+       - 1.8
+       - 9.5
+     * - split at b2, with the base choke, its bypass and 100 ohm to the helper
+       - 1.04
+       - 2.3
+       - 9.1
+
+  Holding the base's mean voltage takes 0.17 dB off the compression, and the harmonic
+  termination the last 0.05 dB. The model therefore opens the amplifier at c1, the input stage's
+  CB collector, which is close to a current source (700 ohm and 30 fF at 60 GHz at tt). The
+  output half keeps the interstage and the choke-fed base, so the base sees its real
+  terminations at DC, below the band and at every harmonic, and it is driven by the input half's
+  Norton equivalent, a tone current in parallel with that admittance. The input half keeps the interstage as its load, ended at b2 by the output stage's
+  input impedance. Both halves run ten levels of 2 ns with the trapezoidal rule. In the trials the
+  output half settled within 0.01 dB 1.3 ns into a level, and the whole amplifier's gain at
+  -14.5 dBm after 2.5 ns came within 0.01 dB of the compression bench's after 8 ns.
+
+  .. list-table:: Output 1 dB compression point, model against the whole amplifier on transistors
+     :header-rows: 1
+
+     * - Corner
+       - Model (dBm)
+       - Transistors (dBm)
+     * - tt
+       - 9.14
+       - 9.12
+     * - ss_cold
+       - 7.60
+       - 7.52
+     * - ss_hot
+       - 5.74
+       - 5.64
+     * - ff_cold
+       - 11.17
+       - 11.24
+
+  The model figures come from ``signoff sim signoff/molvga.toml model`` at each corner (schematic
+  cells, molvga_out extracted), at 77d038f for tt and ss_hot and at e55b7df, whose model gives
+  the same OP1dB, for ss_cold and ff_cold. The transistor figure at tt is the model bench's own
+  bracket (``tran_op1db_dbm``). At the other corners it comes from the same bracket, run as a
+  trial on the whole amplifier of the same circuit. At ff_hot the whole amplifier lost its operating point
+  (``op_extracted``), so the model gives no figure there.
+
+Model bench without DC at the output-stage base
+  Once both CE stages took their base bias through a choke in the match cells, the output CE's
+  base got its DC through molvga_mn_mid. The model still opened the amplifier at b2 and drove
+  the output half through 1 nF, so that base had no DC at all, and the interstage's choke fed
+  the input half's 50 ohm port from the output mirror's helper instead. The model now opens the
+  amplifier at c1 (see the note above). The input stage's side of c1 is held at its DC voltage in
+  the whole amplifier by an ideal source behind 1 uH for the AC runs, and the interstage keeps its
+  own collector feed.
+
+Output half unsettled far past the 1 dB point
+  At ff_cold the output half's gain still moved by up to 0.92 dB within the last 0.25 ns of the
+  levels from -12.5 dBm up, 6 dB past the model's 1 dB point at -18.9 dBm (model bench at
+  e55b7df). Those levels lie beyond the compression point and barely touch its interpolation,
+  but they set ``compression_drift_db``. The figure now covers only the levels up to the first
+  one past the 1 dB point, as the compression record does, and on that run reads 0.002 dB.
+
+Agreement row judged beyond tt by signoff sim
+  ``op1db_agreement`` holds at tt alone, where the model runs its transistor bracket. ``signoff
+  sim`` with ``--corner`` judges every row at the corners named, so at the other corners it
+  reports the row as not measured. The compression record reads the model's runs rather than
+  its rows, so that does not count there as a failed run. The record of ``make op1db-attempts``
+  reads signoff's words as well and will list the row at ss_hot as a failure. Not mended.
 
 First OP1dB fault too weak
   The IB_OUT source at half its width, the slip first planted for the model, moved OP1dB only
@@ -323,9 +429,9 @@ First OP1dB fault too weak
 Gear damping in the compression sweep
   With the configuration's gear integration, the sweep read the gain at -40 dBm 0.28 dB low at tt
   against the AC run. The compression bench sets the trapezoidal method, which agrees within
-  0.06 dB and runs faster. The model's own transients keep gear and normalise each stage to its
-  lowest level, so the offset (0.29 dB at tt, ``tran_gain_error_db``) cancels from the
-  compression.
+  0.06 dB and runs faster. The model's transients first kept gear and normalised each stage to
+  its lowest level, but gear also damps the compression, so the model's stage runs and its
+  transistor bracket now set the trapezoidal method too (``tran_gain_error_db`` 0.05 dB at tt).
 
 Bias bench lost at zero supply
   After the span capacitor went in, the bias bench lost its operating point at tt and with the
