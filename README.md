@@ -66,11 +66,15 @@ Rows of our own (extracted core):
 | power_up_vce, highest Vce of a conducting HBT at power-up (stretch) | at most 1.6 V | 2.26 V, missed | 2.39 V (ff_cold), missed | function |
 | step of molvga_out alone (`signoff/molvga_out.toml`, SIGNOFF PASS) | 12.0 ± 0.6 dB | 12.11 dB | 11.95 dB (ss_hot), 12.18 dB (ff_hot) | out |
 
-The output 1 dB compression point misses its limit at ss_hot, where the gain is 17 dB and both
-stages compress about equally. Three attempts within the 110 mW supply limit stay below 4 dBm
-there (`make op1db-attempts`), so the row stands in `signoff/pending` with its figure. The model
-is also optimistic: a transistor power sweep (`make compression`) gives 6.0 dBm at tt against the
-model's 7.9 dBm, and 5.3 dBm at ss_cold against 5.8 dBm.
+The output 1 dB compression point missed its limit at ss_hot on the circuit of that run, where
+the gain was 17 dB and both stages compressed about equally. Three attempts within the 110 mW
+supply limit stayed below 4 dBm there (`make op1db-attempts`), so the row stands in
+`signoff/pending` with its figure. That model also read optimistic: a transistor power sweep
+(`make compression`) gave 6.0 dBm at tt against its 7.9 dBm. Since the CE bases take their bias
+through chokes and the model opens the amplifier at c1, `signoff sim signoff/molvga.toml model`
+at revision 77d038f gives 9.14 dBm at tt and 5.74 dBm at ss_hot, and its transistor bracket at
+tt 9.12 dBm (own row `op1db_agreement`, 0.02 dB against at most 0.5 dB). At ff_hot the whole
+amplifier lost its operating point in that run, so the model gave no figure.
 
 The branch rows (step and phase with the collector-tree branches skewed) stand in the pending
 list: Magic extracts no inductance, and the layout script holds the eight branches equal instead.
