@@ -306,12 +306,14 @@ whole amplifier held 8 ns at each level.
      - 9.2 dBm
      - not run
 
-Note that the model reads OP1dB 1.9 dB above the transistors at tt and 0.6 dB above them at
-ss_cold. Its drive levels last 0.6 ns, and the gain of both stages is still falling at the end of
-each level (by up to 0.18 dB from one window to the next), while the transistor sweep holds each
-level 8 ns. The model's OP1dB is therefore optimistic. At ss_hot, where the model already misses the 4 dBm
-limit, the transistor sweep was not run; it would most likely read lower still. The row stands in the pending list
-with three attempts (``doc/runs/op1db_attempts.txt``).
+Note that on the circuit of these figures the model read OP1dB 1.9 dB above the transistors at
+tt and 0.6 dB above them at ss_cold. Its split at the output-stage base held that base's mean
+voltage through each drive level, and its levels were short and integrated with gear (design
+notes, "Model optimistic on compression"). The model now opens the amplifier at the input
+stage's cascode collector. On the circuit whose CE bases take their bias through chokes it comes
+within 0.1 dB of the transistors at tt, ss_cold, ss_hot and ff_cold, and gives 5.74 dBm at ss_hot
+(model bench at revision 77d038f). The row stands in the pending list with the figure of the run
+above.
 
 .. image:: compression.png
    :width: 85%

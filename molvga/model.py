@@ -587,7 +587,7 @@ def mismatch_sigmas(runs, matrices, opened):
 
 # STAGE RUNS
 
-LEVELS_DBM = (-40.0, -34.0, -27.0, -22.0, -19.0, -16.5, -14.5, -12.5, -10.5, -8.5)  # available at RFIN
+LEVELS_DBM = (-40.0, -34.0, -27.0, -22.0, -19.0, -16.5, -14.5, -12.5, -10.5, -8.5, -6.5, -4.5)  # available at RFIN
 DWELL = 2e-9  # each drive level; the output half settles within 0.01 dB in 1.3 ns at tt
 RAMP = 0.05e-9
 WINDOW_PERIODS = 15

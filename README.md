@@ -190,8 +190,8 @@ ranges. Every block run starts from the whole amplifier's operating point in the
   50 ohm source, and .noise of the output half referred to its Norton source below. Each noise
   factor is taken at its real source admittance and cascaded with the input half's available
   gain.
-- Compression: a transient of each half at 60 GHz through ten drive levels of 2 ns, from -40 to
-  -8.5 dBm available at RFIN, with the trapezoidal rule. The input half drives the interstage,
+- Compression: a transient of each half at 60 GHz through twelve drive levels of 2 ns, from -40
+  to -4.5 dBm available at RFIN, with the trapezoidal rule. The input half drives the interstage,
   which the output stage's input impedance ends at b2, and the output half is driven at c1 by a
   tone current in parallel with the input half's output admittance (a resistor and a capacitor at
   60 GHz, both returned through 1 nF). Each half's gain against its drive is interpolated in the
