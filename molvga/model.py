@@ -594,7 +594,6 @@ WINDOW_PERIODS = 15
 START = 0.1e-9
 GAP = 0.3e-9
 TONE = "sin(2*3.141592653589793*60e9*time)"
-OMEGA = 2 * np.pi * CENTRE
 
 
 def reactance(name, first, second, value, frequency=CENTRE):
@@ -640,11 +639,12 @@ def envelope(name, amplitudes, start, dwell=DWELL):
     return f"v{name} {name} 0 pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
 
 
-def input_drive(load, amplitudes, dwell=DWELL):
+def input_drive(load, amplitudes, bias, dwell=DWELL):
     """Deck lines of the input half's 50 ohm tone source, and the output stage's input impedance at b2.
 
     The interstage stays in the run as the input stage's load, so c1 keeps its real collector feed
-    and sees the output half's input impedance in the band.
+    and sees the output half's input impedance in the band. bias is the DC voltage of bias_out in
+    the whole amplifier.
     """
     if load.real <= 0:
         raise ModelError(f"the output stage's input impedance {load:.4g} has no positive resistance")
@@ -660,6 +660,9 @@ def input_drive(load, amplitudes, dwell=DWELL):
         f"rload_mid b2 load_mid {load.real:.6e} noisy=0",
         reactance("load_mid", "load_mid", "0", load.imag),
         "rload_mid_dc b2 0 1g noisy=0",
+        "* Without the output stage nothing drives bias_out, and the interstage's choke and bypass",
+        "* ring at each level step. The helper's source is held at its DC voltage instead.",
+        f"vhold_bias_out bias_out 0 dc {bias:.9g}",
         "* OUTPUT MATCH LOAD",
         "rport_out rfout 0 50 noisy=0",
         f".csparam tstop={stop:.6e}", ""])
@@ -830,8 +833,6 @@ def figures(runs):
     split = Split.at_opening(first, second)
     if abs(2 * split.first_gain * split.coupling * split.second_gain / at_centre(model["high"]) - 1) > 1e-6:
         raise ModelError("the two halves do not multiply to the cascade")
-    source, coupling = split.source, split.coupling
-    first_gain, second_gain = split.first_gain, split.second_gain
 
     # noise of each half, referred to its noiseless source
     check = echoed(runs.simulate("noise_check", "noise_check.inc"), ("rsil_noise_ratio",))
@@ -840,13 +841,12 @@ def figures(runs):
 
     # compression of each half, between its real source and load
     emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.array(LEVELS_DBM) / 10))
-    drive = emf * abs(first_gain * coupling)
-    bias = operating_point(runs.folder / "amp_op_high.raw")
-    held = f"vhold_bias_out bias_out 0 dc {bias['xdut.bias_out']:.9g}" if "xdut.bias_out" in bias else None
-    if held is None:
+    drive = emf * abs(split.first_gain * split.coupling)
+    voltages = operating_point(runs.folder / "amp_op_high.raw")
+    if "xdut.bias_out" not in voltages:
         raise ModelError("the whole amplifier's operating point has no bias_out")
-    drives = {"input": input_drive(complex(input_impedance(output_stage, Z0)), emf) + held + "\n",
-              "output": output_drive(source, drive)}
+    drives = {"input": input_drive(complex(input_impedance(output_stage, Z0)), emf, voltages["xdut.bias_out"]),
+              "output": output_drive(split.source, drive)}
     for half, lines in drives.items():
         (runs.folder / f"{half}_half.sp").write_text(opened_amplifier(half=half))
         (runs.folder / f"{half}_nodeset.sp").write_text(nodesets(runs.folder / "amp_op_high.raw", half))
@@ -854,15 +854,17 @@ def figures(runs):
         includes = f".include {runs.folder / f'{half}_half.sp'}\n.include {runs.folder / f'{half}_nodeset.sp'}"
         log = runs.simulate(f"stage_{half}", f"stage_{half}.inc", extra=includes)
     output_noise = echoed(log, ("input_noise",))["input_noise"] ** 2
-    factors = [noise_factor(input_noise, Z0), current_noise_factor(output_noise, source.real)]
+    factors = [noise_factor(input_noise, Z0), current_noise_factor(output_noise, split.source.real)]
     found["model_nf_db"] = float(10 * np.log10(friis(factors, [float(available_gain(first, Z0))])))
 
     gains_in, drifts_in = tone_gains(runs.folder / "stage_input.raw", "tone_in", OPENING, emf, START)
     gains_out, drifts_out = tone_gains(runs.folder / "stage_output.raw", "tone_drive", "rfout", drive, START)
-    found["tran_gain_error_db"] = max(abs(float(db(gains_in[0] / first_gain))), abs(float(db(gains_out[0] / second_gain))))
+    found["tran_gain_error_db"] = max(abs(float(db(gains_in[0] / split.first_gain))),
+                                      abs(float(db(gains_out[0] / split.second_gain))))
     stages = [(Stage(emf, gains_in), gains_in[0]), (Stage(drive, gains_out), gains_out[0])]
-    point = one_db_input(stages, [coupling])
-    found["compression_drift_db"] = max(settling(drifts_in, emf, point), settling(drifts_out, drive, point * abs(first_gain * coupling)))
+    point = one_db_input(stages, [split.coupling])
+    found["compression_drift_db"] = max(settling(drifts_in, emf, point),
+                                        settling(drifts_out, drive, point * abs(split.first_gain * split.coupling)))
     gain_db = found["model_gain_high_db"]
     found["input_p1db_dbm"] = float(available_dbm(point))
     found["op1db_dbm"] = found["input_p1db_dbm"] + gain_db - COMPRESSION_DB
@@ -871,7 +873,7 @@ def figures(runs):
     rows = ["pin_dbm,pout_dbm,gain_db"]
     for level in levels:
         try:
-            squeeze = float(db(cascade_compression(stages, [coupling], level)))
+            squeeze = float(db(cascade_compression(stages, [split.coupling], level)))
         except ModelError:
             break
         rows.append(f"{float(available_dbm(level)):.4f},{float(available_dbm(level)) + gain_db + squeeze:.4f},{gain_db + squeeze:.4f}")
