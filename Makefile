@@ -97,7 +97,7 @@ selfheating: layout
 	  exit $$status
 
 # Each level is the available power of the source in dBm, 1 dB apart around the 1 dB compression
-# point, and each corner is one signoff sim. A level takes about 2 minutes on one core. The model
+# point, and each corner is one signoff sim. A level takes 1 to 1.5 minutes on one core. The model
 # bench runs at the same corners, and the record sets its OP1dB beside the transistors'.
 COMPRESSION_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 COMPRESSION_LEVELS := -45,-40,-35,-30,-26,-23,-21,-20,-19,-18,-17,-16,-15,-14,-13,-12,-11,-10,-9

@@ -26,9 +26,10 @@ xdut rfin rfout vcc vddd 0 iref range molvga
 set filetype=binary
 * The drive shifts the bias point through the bias network and self-heating, which settle over
 * several ns. The post script reads an early window at 4 ns and the late one at 8 ns. A 20 ns run at
-* -12 dBm moved by less than 0.01 dB after 8 ns.
+* -12 dBm moved by less than 0.01 dB after 8 ns. Steps are held to 1 ps, because at -45 dBm the
+* trapezoidal rule took 2 ps steps at the slow corners and the source tone then read 0.1 dB low.
 save v(tone_source) v(rfout) i(vsupply)
-tran 0.5p 9.05n 0 2p
+tran 0.5p 9.05n 0 1p
 write compression.raw v(tone_source) v(rfout) i(vsupply)
 .endc
 .end

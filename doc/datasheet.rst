@@ -311,9 +311,9 @@ tt and 0.6 dB above them at ss_cold. Its split at the output-stage base held tha
 voltage through each drive level, and its levels were short and integrated with gear (design
 notes, "Model optimistic on compression"). The model now opens the amplifier at the input
 stage's cascode collector. On the circuit whose CE bases take their bias through chokes it comes
-within 0.1 dB of the transistors at tt, ss_cold, ss_hot and ff_cold, and gives 5.74 dBm at ss_hot
-(model bench at revision 77d038f). The row stands in the pending list with the figure of the run
-above.
+within 0.12 dB of the transistor sweep at tt, ss_cold, ss_hot and ff_cold, and gives 5.74 dBm at
+ss_hot (compression record, ``make compression`` at revision 964d9d3). The row stands in the
+pending list with the figure of the run above.
 
 .. image:: compression.png
    :width: 85%

@@ -290,10 +290,11 @@ Compression runs too slow
   and the model bench runs at five corners and again under the planted fault. Each half now
   runs alone, the input half without the output stage (its heaviest part). The trapezoidal
   method with 1 ps steps was tried and was no faster, and its sampling read the tone 1.1% low.
-  Since the model runs ten levels of 2 ns with the trapezoidal rule at 0.5 ps, the input half
-  takes about 0.8 minutes and the output half about 2.7 minutes on one core. The bench takes
-  8.2 minutes at tt, of which the transistor bracket is 1.5 minutes and the mismatch sensitivity runs
-  2 minutes, and 3.9 minutes at ss_hot (``signoff sim signoff/molvga.toml model`` at 77d038f).
+  Since the model runs twelve levels of 2 ns with the trapezoidal rule at 0.5 ps, the input half
+  takes about 1 minute and the output half about 3.3 minutes on one core. The bench takes
+  8.7 minutes at tt, of which the transistor bracket is 1.7 minutes and the mismatch
+  sensitivity runs 1.8 minutes, and 4.6 minutes at ss_hot (model runs of ``make compression`` at
+  964d9d3, three corners at a time).
 
 Output compression at ss_hot
   The model gives 2.9 dBm of OP1dB at ss_hot against the 4 dBm limit. The gain there is 17 dB,
@@ -303,7 +304,7 @@ Output compression at ss_hot
   12 mA, the output CE at 28 mA, and both raised together (``make op1db-attempts``, record
   ``doc/runs/op1db_attempts.txt``). The row stays pending with its figure. Since the CE bases
   take their bias through chokes, the model gives 5.74 dBm at ss_hot and the whole
-  amplifier on transistors 5.64 dBm (see "Model optimistic on compression").
+  amplifier's transistor sweep 5.69 dBm (see "Model optimistic on compression").
 
 Lowest drive level in the faulted copy
   The model takes its lowest drive level (-32 dBm) as small signal and stops when the next one
@@ -315,6 +316,14 @@ Lowest drive level in the faulted copy
   -28 dBm. The faulted copy at ff_cold now gives a figure, 10.47 dBm against 11.17 dBm without
   the fault (model bench on a copy of 77d038f with the fault's patch applied), and its input half
   reads 0.012 dB between the two lowest levels and its output half 0.017 dB.
+
+Highest drive level in the faulted copy
+  With the CE bases fed through chokes, the faulted copy's input half at tt compresses by at most
+  0.81 dB and then recovers as its mean current rises. Up to -8.5 dBm the cascade compressed by
+  0.96 dB, so the model stopped with an error at tt (model bench on a copy of 77d038f with the
+  fault's patch applied). Two levels more, at -6.5 and -4.5 dBm, give 10.32 dBm there, and the
+  transistor bracket 10.40 dBm. They add about 15% to the stage runs and leave OP1dB at ss_hot
+  and ff_cold unchanged.
 
 Model optimistic on compression
   On the circuit with resistor-fed CE bases the model read OP1dB 1.9 dB above the transistor
@@ -365,37 +374,42 @@ Model optimistic on compression
   termination the last 0.05 dB. The model therefore opens the amplifier at c1, the input stage's
   CB collector, which is close to a current source (700 ohm and 30 fF at 60 GHz at tt). The
   output half keeps the interstage and the choke-fed base, so the base sees its real
-  terminations at DC, below the band and at every harmonic, and it is driven by the input half's
-  Norton equivalent, a tone current in parallel with that admittance. The input half keeps the interstage as its load, ended at b2 by the output stage's
-  input impedance. Both halves run ten levels of 2 ns with the trapezoidal rule. In the trials the
-  output half settled within 0.01 dB 1.3 ns into a level, and the whole amplifier's gain at
-  -14.5 dBm after 2.5 ns came within 0.01 dB of the compression bench's after 8 ns.
+  terminations at DC, below the band and at every harmonic, and it is driven by the input
+  half's Norton equivalent, a tone current in parallel with that admittance. The input half
+  keeps the interstage as its load, ended at b2 by the output stage's input impedance. Both
+  halves run twelve levels of 2 ns with the trapezoidal rule. In the trials the output half
+  settled within 0.01 dB 1.3 ns into a level, and the whole amplifier's gain at -14.5 dBm after
+  2.5 ns came within 0.01 dB of the compression bench's after 8 ns.
 
-  .. list-table:: Output 1 dB compression point, model against the whole amplifier on transistors
+  .. list-table:: Output 1 dB compression point, model against the transistor sweep
      :header-rows: 1
 
      * - Corner
        - Model (dBm)
        - Transistors (dBm)
+       - Model less transistors (dB)
      * - tt
        - 9.14
-       - 9.12
+       - 9.19
+       - -0.05
      * - ss_cold
        - 7.60
-       - 7.52
+       - 7.60
+       - 0.00
      * - ss_hot
        - 5.74
-       - 5.64
+       - 5.69
+       - 0.04
      * - ff_cold
        - 11.17
-       - 11.24
+       - 11.29
+       - -0.12
 
-  The model figures come from ``signoff sim signoff/molvga.toml model`` at each corner (schematic
-  cells, molvga_out extracted), at 77d038f for tt and ss_hot and at e55b7df, whose model gives
-  the same OP1dB, for ss_cold and ff_cold. The transistor figure at tt is the model bench's own
-  bracket (``tran_op1db_dbm``). At the other corners it comes from the same bracket, run as a
-  trial on the whole amplifier of the same circuit. At ff_hot the whole amplifier lost its operating point
-  (``op_extracted``), so the model gives no figure there.
+  Both columns come from ``make compression`` at 964d9d3 (the compression record, schematic cells
+  with molvga_out extracted): the model bench at each corner and the transistor sweep of 8 ns
+  levels 1 dB apart. The model bench's own bracket at tt gives 9.12 dBm on transistors
+  (``op1db_error_db`` 0.02 dB). At ff_hot the whole amplifier lost its operating point in every
+  run (``op_extracted``), so neither the model nor the sweep gives a figure there.
 
 Model bench without DC at the output-stage base
   Once both CE stages took their base bias through a choke in the match cells, the output CE's
@@ -419,6 +433,16 @@ Agreement row judged beyond tt by signoff sim
   reports the row as not measured. The compression record reads the model's runs rather than
   its rows, so that does not count there as a failed run. The record of ``make op1db-attempts``
   reads signoff's words as well and will list the row at ss_hot as a failure. Not mended.
+
+Lowest sweep level read low at the slow corners
+  In the compression record at 964d9d3 the -45 dBm level failed at ss_cold and ss_hot, because
+  its source tone read 0.104 and 0.105 dB below the level against the 0.1 dB that the post
+  script allows. At so small a drive the trapezoidal rule took steps up to the 2 ps limit, and the
+  linear interpolation of the Fourier integral loses more of a tone sampled that coarsely. The
+  bench now holds steps to 1 ps. The -45 dBm level at ss_hot then read within the check, and
+  -12 dBm gave the same gain (17.393 dB) in the same time (``signoff sim
+  signoff/runs/molvga_runs.toml compression --corner ss_hot --at pin_dbm=-45,-12``). The record
+  was not rerun.
 
 First OP1dB fault too weak
   The IB_OUT source at half its width, the slip first planted for the model, moved OP1dB only

@@ -135,7 +135,7 @@ def bracket_point(levels, gains, small_signal_db, model_output_dbm):
     small_signal_db the gain at a small-signal level run with them. Inside the bracket the point is
     interpolated as compression_point does it. A point outside cannot be placed, so the distance
     is then given as the bracket's half-width plus how far beyond its edge the compression of the
-    two nearest levels, extended in a straight line, reaches 1 dB. That always exceeds the
+    two nearest levels, extended in a straight line, reaches 1 dB. That is at least the
     half-width, and so reads as a miss of any limit below it.
     """
     levels = np.asarray(levels, float)

@@ -64,6 +64,7 @@ Rows of our own (extracted core):
 | range_settle_phase, output within 1 deg after a RANGE edge | at most 3 ns | 1.5 ns | 1.9 ns (ss_hot) | function |
 | self_heating, junction rise of the output CE | at least 5 K | 14.0 K | 12.6 K (ss_hot) | function |
 | power_up_vce, highest Vce of a conducting HBT at power-up (stretch) | at most 1.6 V | 2.26 V, missed | 2.39 V (ff_cold), missed | function |
+| op1db_agreement, model's OP1dB against a transistor bracket around it, tt only (`signoff sim` at 77d038f) | at most 0.5 dB | 0.02 dB | | model |
 | step of molvga_out alone (`signoff/molvga_out.toml`, SIGNOFF PASS) | 12.0 ± 0.6 dB | 12.11 dB | 11.95 dB (ss_hot), 12.18 dB (ff_hot) | out |
 
 The output 1 dB compression point missed its limit at ss_hot on the circuit of that run, where
@@ -73,8 +74,10 @@ supply limit stayed below 4 dBm there (`make op1db-attempts`), so the row stands
 (`make compression`) gave 6.0 dBm at tt against its 7.9 dBm. Since the CE bases take their bias
 through chokes and the model opens the amplifier at c1, `signoff sim signoff/molvga.toml model`
 at revision 77d038f gives 9.14 dBm at tt and 5.74 dBm at ss_hot, and its transistor bracket at
-tt 9.12 dBm (own row `op1db_agreement`, 0.02 dB against at most 0.5 dB). At ff_hot the whole
-amplifier lost its operating point in that run, so the model gave no figure.
+tt 9.12 dBm (own row `op1db_agreement`, 0.02 dB against at most 0.5 dB). The transistor sweep
+of `make compression` at 964d9d3 lies within 0.12 dB of the model at tt, ss_cold, ss_hot and
+ff_cold. At ff_hot the whole amplifier lost its operating point in every run, so neither gives a
+figure there.
 
 The branch rows (step and phase with the collector-tree branches skewed) stand in the pending
 list: Magic extracts no inductance, and the layout script holds the eight branches equal instead.
