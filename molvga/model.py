@@ -10,6 +10,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
+from molvga import start
 from molvga.compression import bracket_point
 from molvga.function import phasor
 from molvga.raw import RawError, bare_name, read_raw, vector
@@ -797,9 +798,38 @@ def echoed(log, names):
     return found
 
 
+# Each range of the whole amplifier starts from a power-up in that range, as the benches do
+# (benches/start.inc), since from ngspice's own start gmin stepping can turn back at a fold.
+POWER_UP = "tran 1n 1u 0.99u uic"
+RANGE_SETTING = {"high": "", "low": "alter vrange dc = 0"}
+
+
+def control(*lines):
+    return "\n".join([".control", "set num_threads=1", "set filetype=binary", *lines, ".endc", ""])
+
+
+def whole_amplifier(runs):
+    """Operating point and 56 to 64 GHz run of the whole amplifier in each range.
+
+    The operating point of each range starts the block runs in that range, whose netlists differ from
+    this one only at the ports.
+    """
+    ports = f".include {BENCHES / 'model' / 'amp.inc'}"
+    for range_name, setting in RANGE_SETTING.items():
+        power = runs.folder / f"power_{range_name}.inc"
+        power.write_text(control(setting, POWER_UP, f"write power_{range_name}.raw"))
+        runs.simulate(f"power_{range_name}", power, extra=ports)
+        start_lines = runs.folder / f"start_{range_name}.sp"
+        start_lines.write_text(start.nodesets(runs.folder / f"power_{range_name}.raw"))
+        amp = runs.folder / f"amp_{range_name}.inc"
+        amp.write_text(control(setting, "op", f"write amp_op_{range_name}.raw", "ac lin 9 56e9 64e9",
+                               f"write amp_{range_name}.raw v(rfin) v(rfout)"))
+        runs.simulate(f"amp_{range_name}", amp, extra=f"{ports}\n.include {start_lines}")
+
+
 def figures(runs):
     """Every figure of the model at the corner of the runs."""
-    runs.simulate("amp", "amp.inc")
+    whole_amplifier(runs)
     (runs.folder / "opened.sp").write_text(opened_amplifier())
     opened = {}
     for range_name in ("high", "low"):
@@ -889,7 +919,7 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         found = figures(Runs.from_environment())
-    except (ModelError, RawError) as error:
+    except (ModelError, RawError, start.StartError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if not all(np.isfinite(list(found.values()))):
