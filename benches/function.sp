@@ -6,7 +6,8 @@ molvga function: power-up with VDDD absent, then both ranges with a 60 GHz tone 
 * for 7.5 ns after each RANGE edge, so the long power-up and settling run with large steps.
 venvelope envelope 0 pwl(0 0 298n 0 298.1n 1 301n 1 301.1n 0 399.5n 0 399.6n 1 409.5n 1 409.6n 0
 + 499.5n 0 499.6n 1 509.5n 1 509.6n 0 598n 0 598.1n 1 601n 1)
-btone tone_source 0 v = 35.57m*v(envelope)*sin(2*3.141592653589793*60e9*time)
+vtone_gate tone_gate 0 dc 1
+btone tone_source 0 v = 35.57m*v(envelope)*v(tone_gate)*sin(2*3.141592653589793*60e9*time)
 rsource tone_source rfin 50
 rload rfout 0 50
 
@@ -32,13 +33,21 @@ rrange range_source range 200
 xdut rfin rfout vcc vddd 0 iref range molvga
 
 .control
+set root = "$ROOT"
+
 * OPERATING POINT, HIGH RANGE
-* Every node is kept, so the post script can find the junction temperatures of the drawn output stage,
-* whose devices extraction renumbers.
+* The power-up that starts it runs the sources' own waveforms with the tone gated off, and ends in
+* the high range with VDDD present, as the operating point has it. Every node is kept, so the post
+* script can find the junction temperatures of the drawn output stage, whose devices extraction
+* renumbers.
+alter vtone_gate dc = 0
+.include benches/start.inc
 op
 write function_op.raw
 
 * TRANSIENT
+* The transient runs on the copy without nodesets, so its start at zero supply is its own.
+source power.sp
 save v(vcc) v(range) v(rfout) i(vsupply) i(vlogic) v(vcc_pad) v(vddd_pad) v(xdut.vhi) v(xdut.vlo) v(xdut.vcb1) v(xdut.ib_out) v(xdut.ib_in) v(iref) v(xdut.xbias.master_collector) v(xdut.xbias.master_base) v(xdut.xbias.master_emitter1)
 save v(xdut.xbias.source_collector) v(xdut.xbias.source_emitter1) v(xdut.xbias.high_replica) v(xdut.xbias.sink_high_emitter) v(xdut.xbias.cascode_replica) v(xdut.xbias.sink_cascode_emitter) v(xdut.xbias.low_replica) v(xdut.xbias.sink_low_emitter) v(xdut.xbias.low_collector) v(xdut.xout.cc) v(xdut.xout.refc) v(xdut.xin.cc) v(xdut.c1) v(xdut.xin.refc) v(xdut.c2) v(xdut.xout.dump)
 save v(xdut.xout.e1) v(xdut.xout.e2) v(xdut.xout.e3) v(xdut.xout.e4) v(xdut.xout.e5) v(xdut.xout.e6) v(xdut.xout.e7) v(xdut.xout.e8) v(xdut.xout.bs1) v(xdut.xout.bs2) v(xdut.xout.bs3) v(xdut.xout.bs4) v(xdut.xout.bs5) v(xdut.xout.bs6) v(xdut.xout.bs7) v(xdut.xout.bs8) v(xdut.xout.bd1) v(xdut.xout.bd2) v(xdut.xout.bd3) v(xdut.xout.bd4) v(xdut.xout.bd5) v(xdut.xout.bd6) v(xdut.xout.bd7) v(xdut.xout.bd8)
