@@ -147,40 +147,43 @@ Operating point lost with an ideal IREF source
   100 uA from a source with 1 Mohm of output resistance, as a reference mirror has, and the bias
   cell has weak bleeds on IB_IN and IB_OUT. All seven crossing points then converged.
 
-Operating point lost with the drawn core (open)
-  With the core extracted, ngspice lost the operating point at some points where the schematic
-  converged: one mismatch draw in 300 at tt, and 70 and 85 C at tt in the self-heating sweep
-  (the schematic converged at all eight temperatures). Since the span capacitor went in, all 300
-  draws at tt and 70 and 85 C converge (mismatch and self-heating records), but the sweep loses
-  10 C instead, and 20 draws at ff_hot, a run outside the records, lost 7 (``signoff sim
-  signoff/molvga.toml sparam --corner ff_hot --samples 20``), and the schematic view has lost
-  ff_hot before. Every start that converges gives
-  the same figures, so the solution is unique and the runs differ only in the path of the
-  iteration. What was tried, each at tt with 70 and 85 C: gmin at 1e-10, more iterations and
-  steps, no direct iteration, a shunt on every node, the KLU solver, source stepping first and a
-  transient operating point with ramped supplies all failed at one or both points; a nodeset on
-  the range latch, the bias master or the whole bias cell converged at 85 C but a nodeset on the
-  master then lost 10 C. Removing the four row-end dummies and merging the extracted resistor
-  segments changed nothing, and putting the extracted MOS fingers into the schematic lost 85 C.
-  Self-heating switched off in the eleven CE devices alone (a diagnosis, not a circuit: it also
-  takes the CE current from 24.0 to 22.8 mA at 25 C) converged at all eight temperatures of the
-  sweep on the extracted core. Further trials at tt on the extracted core, each on netlist
-  copies: a base resistor of its own for every CE device (10.4 and 12.9 kohm, with a coupling
-  capacitor from IN) converged at 55, 70 and 85 C, and so did the shared base feed as an ideal
-  resistor with the CE bases still joined, so the per-device ballast was not what helped. The
-  failure followed the input stage's base-feed rsil, but the same feed in rppd held 70 C and lost
-  85 C, and self-heating switched off in the seven input-stage devices lost 85 C as well. At ff_hot,
-  removing the four row-end dummies left 2 of the first 6 draws lost (2 of 7 with them), and
-  break-before-make drivers made non-regenerative (each driver fed from the shifter instead of
-  the other select) still lost the fourth draw. A
-  change anywhere in the netlist moves the failing points instead of removing them, so we take
-  the failure to lie in the iteration, not in a circuit with more than one state. Nor is the CE
-  array near thermal runaway: with a rise of 14.8 K at 85 C, a Vbe shift of about 1.3 mV/K at
-  constant current and a thermal voltage of 31 mV, the loop of one device heating itself
-  against its neighbours on the shared base has a gain of about 0.6 (an estimate). Emitter
-  ballast held 70 C but lost 85 C at 2 ohm a device (about 3.6 dB of gain over both stages,
-  against 3.0 dB of margin at ss_hot), and held both at 5 ohm, which costs more gain still. It
-  stays in the pending list as ``op_extracted``.
+Operating point lost with the drawn core
+  With the core extracted, ngspice lost the operating point of the whole amplifier at points
+  where the circuit has one smooth solution: mismatch draws at ff_hot (7 to 8 of 20), the
+  self-heating sweep at 10 C, and tt in the copy with the range-select fault. Every start that
+  converged gave the same figures, and a change anywhere in the netlist moved the lost points
+  instead of removing them. Solver options, gmin, more iterations, KLU, source stepping first, a
+  transient operating point with ramped supplies, partial nodesets, emitter ballast and removing
+  the row-end dummies were all tried and failed somewhere.
+
+  ngspice starts every npn13G2 at its critical junction voltage. With self-heating the first
+  iterate puts the junctions 440 to 960 K above ambient, and after six iterations 95 of the 99
+  devices return NaN, which is the NaN message of every run. The four grounded dummies of the
+  drawn core (every terminal on GND) never converge in a plain Newton pass, even alone and from
+  exact nodesets, so every operating point of the whole amplifier comes from gmin stepping.
+  With 1 mS from every node to ground, the range cell and the output-stage bias sit in another
+  state (at ff_hot draw 4 the output CE collectors at 0.09 V and VLO at 0.57 V), and that branch
+  turns back at a fold at 2.76 uS, where the stepping stops. Whether a step jumps the fold
+  depends on the draw. Every ac and noise analysis takes its operating point through this
+  start, and a deck can hand it a state only as nodesets.
+
+  Each bench now starts each range from a power-up transient from rest (``tran`` with ``uic``,
+  1 us), which reaches the same solution as a temperature continuation, and runs its analyses on
+  a copy of the deck that holds the end of that transient as nodesets (``benches/start.inc``,
+  ``molvga/start.py``). gmin stepping then starts at the solution. The low range gets a power-up
+  of its own on a plain copy of the deck, because ngspice takes nodesets as the initial state of
+  a uic transient, and a RANGE step from the settled high range with the bond wires at zero
+  current lost 19 of 20 draws at ff_hot. Two other forms were tried and dropped: the high range's
+  nodesets for both ranges lost 2 of 20 ff_hot draws in the low range, and gmin stepping started
+  at 1e-10 S (``gminfactor=1e8``) lost one draw in the high range. The model bench starts its
+  whole-amplifier runs the same way, and its block runs start from those operating points.
+
+  With the start, ``signoff sim signoff/molvga.toml sparam --corner ff_hot --samples 20`` converges
+  at all 21 points, where the same run without it lost the nominal point and draws 4, 5, 8, 12,
+  15, 16 and 19. The 13 draws that converged in both agree to 1e-5 in every figure. The
+  self-heating sweep converges at all eight temperatures, and the range-select fault copy at all
+  five corners. The function bench keeps its physical power-up from a VCC ramp. A power-up costs
+  about 10 to 20 s a range, so a sparam run takes about 30 s at tt and 55 s at ff_hot.
 
 Mirror spread under mismatch
   Each stage mirror's reference was one Nx=1 instance against eight CE instances, so the CE
@@ -297,14 +300,48 @@ Compression runs too slow
   964d9d3, three corners at a time).
 
 Output compression at ss_hot
-  The model gives 2.9 dBm of OP1dB at ss_hot against the 4 dBm limit. The gain there is 17 dB,
-  6 dB below tt, and both stages take about 0.5 dB of the 1 dB at the compression point, so
-  the output reaches 1 dB of compression at a low power. Three attempts on copies, each a bias
-  change within the 110 mW supply limit, stay below the limit at ss_hot: the input CE at
-  12 mA, the output CE at 28 mA, and both raised together (``make op1db-attempts``, record
-  ``doc/runs/op1db_attempts.txt``). The row stays pending with its figure. Since the CE bases
-  take their bias through chokes, the model gives 5.74 dBm at ss_hot and the whole
-  amplifier's transistor sweep 5.69 dBm (see "Model optimistic on compression").
+  With resistor-fed CE bases (1.3 kohm for the output stage, 4.3 kohm for the input stage) the
+  model gave 2.9 dBm of OP1dB at ss_hot against the 4 dBm limit, and the transistors 2.3 dBm. The
+  gain there is 17 dB and both stages take about half of the 1 dB. Three bias-current attempts
+  within the 110 mW limit stayed below it on the model at ss_hot: the input CE at 12 mA
+  (3.8 dBm), the output CE at 28 mA (3.7 dBm), and both at 10.5 and 26 mA (3.9 dBm). Their record
+  and patches (``make op1db-attempts`` at 5be8189) were removed once the row was met. The current
+  was not the limit. The feeds act as current bias, so under drive the mean current cannot rise,
+  the base falls by 6 to 10 mV at the 1 dB point, and the gain compresses early. The load line
+  leaves room for 7 to 8 dBm.
+
+  Each CE base now takes its DC from its mirror's helper at low impedance, and a coil keeps RF off
+  the bias. A 400 pH choke (151 ohm at 60 GHz) in molvga_mn_in and molvga_mn_mid runs from the
+  base to a 2 pF bypass, and 100 ohm of rsil joins the bypass to the helper's source, which is
+  now the port BIAS of molvga_in and molvga_out. The feed is 110 ohm at DC, and the reference
+  ballasts were scaled to 1.32 kohm and 495 ohm to keep the mirror ratios. The mean current now
+  rises with drive. Two trials came first: both feeds and ballasts at a tenth gave 4.6 dBm on
+  transistors at ss_hot, and the choke straight on the helper's source cost the mirror loops
+  their margin (next note). The series coil of the input L-section went from 118 to 134 pH for
+  the choke's shunt (S11 -11.3 dB at tt).
+
+Mirror loops with a stiff base feed
+  With the choke's cold end on the helper's source, that node (about 1/gm of the helper) also
+  carried the 2 pF bypass, the interstage's 2 pF DC block and the CE input, which put a pole near
+  the mirror loops' 240 to 300 MHz crossover. The input and output mirror loops had 40 and 38 deg
+  at tt against 45 deg (bias_loop). Twice the compensation at IB gave 51 and 37 deg, three times
+  the helper's bleed 48 and 38 deg, the bypass at 0.5 pF 55 and 41 deg, and no bypass 66 and
+  42 deg. 100 ohm between the bypass and the helper's source gave 59 and 64 deg, and 300 ohm 79
+  and 84 deg (these trials with the reference ballasts not yet scaled). With 100 ohm and the
+  scaled ballasts the loops have 57 and 58 deg at tt and at least 52.6 deg at every corner
+  (ff_cold, bias_loop at 32258fe). The 100 ohm costs 1 mV of base shift at the 1 dB point.
+
+Bias loop margin read from the low end
+  In an AC run the kit's self-heated npn13G2 turns the mirror loops' phase by about 180 deg below
+  1 MHz, while transients of the same loops settle cleanly. The bench carried the phase up from
+  1 kHz with ``cph``, so a loop could read a whole turn off at its crossing. The margin now takes
+  the principal phase at each crossing. The figures of this circuit did not move.
+
+Noise figure with the base chokes
+  The noise figure rose from 4.0 to 4.7 dB at tt and from 5.9 to 6.5 dB at ss_hot (noise bench),
+  against the 8 dB stretch limit. The input choke, a coil with Q of 15, is a 2.3 kohm shunt at
+  the CE base at 60 GHz where the old feed was 4.3 kohm, and the retuned input match moved the
+  source impedance. A larger choke was not tried, since its self-resonance is not modelled.
 
 Lowest drive level in the faulted copy
   The model takes its lowest drive level (-32 dBm) as small signal and stops when the next one
@@ -431,8 +468,7 @@ Agreement row judged beyond tt by signoff sim
   ``op1db_agreement`` holds at tt alone, where the model runs its transistor bracket. ``signoff
   sim`` with ``--corner`` judges every row at the corners named, so at the other corners it
   reports the row as not measured. The compression record reads the model's runs rather than
-  its rows, so that does not count there as a failed run. The record of ``make op1db-attempts``
-  reads signoff's words as well and will list the row at ss_hot as a failure. Not mended.
+  its rows, so that does not count there as a failed run.
 
 Lowest sweep level read low at the slow corners
   In the compression record at 964d9d3 the -45 dBm level failed at ss_cold and ss_hot, because
@@ -466,10 +502,11 @@ Bias bench lost at zero supply
 
 Range-select fault lost at tt
   Since the span capacitor went in, the copy with the planted range-select fault (RSEL and
-  RSELB swapped at the range cell) loses its operating point at tt, so signoff reads an error
-  there rather than a failed gain row and counts the fault as not caught (``signoff run
-  signoff/molvga.toml``, faults check). The cause is the operating-point failure above. The
-  fault stays as it is, a listed miss in the pending list, until that is mended.
+  RSELB swapped at the range cell) lost its operating point at tt, so signoff read an error
+  there rather than a failed gain row and counted the fault as not caught. The cause was the
+  operating-point failure above. With the power-up start the copy converges at all five corners
+  and its high-range gain misses 14 dB at tt, ss_cold and ss_hot (12.9, 11.0 and 6.5 dB; sparam
+  on a copy with the patch applied).
 
 Loop probes in the IP
   Every bias loop was broken for ``bias_loop`` by a 0 V and a 0 A source inside molvga_bias and

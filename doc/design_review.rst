@@ -347,3 +347,134 @@ DC stress (0.31 V), its area (2663 um2), its bottom plate (about 79 fF, 1.2% of 
 power-up orders (the gap only widens). The review noted that a single-loop probe cannot show a
 sink-only follower cut off by a large step; the 38 mV droop at an edge leaves both followers on.
 
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landing with the drawn core, the model and the datasheet was run on 140 fresh mismatch draws,
+its compression was traced stage by stage at ss_hot on a probed copy of the compression bench, and
+its lost operating points were traced with temperature continuation. The wiring case was worked
+on the schematic view with the drawn lengths estimated as inductors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The 1.3 kohm and 4.3 kohm base feeds act as current bias. At ss_hot the mean CE currents
+       fall under drive (23.62 to 23.15 mA at -12 dBm) and the bases sag 9 to 11 mV, so OP1dB is
+       2.3 dBm on transistors against 4 dBm, with the load line good for 7 to 8 dBm.
+     - serious
+     - Each CE base takes its DC from its mirror's helper through 100 ohm, a 2 pF bypass and a
+       400 pH choke in the match cell, so the mean current rises with drive. The reference
+       ballasts are scaled to the 110 ohm feed.
+     - Row ``op1db`` at every corner; ``make compression`` (``doc/runs/compression.txt``), the
+       transistor sweep at five corners.
+   * - 2
+     - The model reads OP1dB 1.9 dB above the transistors at tt (7.90 against 6.04 dBm): 0.6 dB
+       from short gear-integrated levels, the rest from splitting the amplifier at the
+       output-stage base with linear 60 GHz terminations.
+     - serious
+     - The model opens the amplifier at c1, where the input stage's CB collector is close to a
+       current source, so the output half keeps the interstage and the base feed at DC, below the
+       band and at the harmonics. Stage runs use 2 ns levels and the trapezoidal rule.
+     - Own row ``op1db_agreement`` at tt, a transistor bracket of three levels around the model's
+       point, where a point outside the bracket misses the row; ``make compression`` sets the
+       model beside the transistors at five corners.
+   * - 3
+     - Operating points are lost at ff_hot (11 of 20 fresh draws), at ss_hot (1 of 20) and at
+       10 C, although each lost point has one smooth solution that temperature continuation
+       reaches from both sides.
+     - serious
+     - Each range of every bench starts from a power-up transient, whose end a copy of the deck
+       holds as nodesets (``benches/start.inc``). The circuit was not changed for it.
+     - ``make mismatch`` (300 draws at tt, 100 at ss_hot, 100 at ff_hot) and ``make
+       selfheating`` (-20 to 85 C), each listing any lost point; every corner of ``signoff run``.
+   * - 4
+     - The range-select fault's copy loses its operating point at tt, so signoff reads an error
+       rather than a failed gain and counts no catch.
+     - serious
+     - The power-up start of case 3. The copy now converges at every corner and misses the gain
+       row at three.
+     - Fault ``range_select_swapped`` in ``signoff run signoff/molvga.toml``.
+   * - 5
+     - At 60 GHz the drawn wiring is inductance that the extraction does not see. The OUT strap
+       tapped at one end (a ladder of 16.4 pH a pair) takes the step to 10.2 dB and the upper
+       band edge to 62.9 GHz at tt; 30 pH in the collector tree's common path takes the lower band
+       edge to 64.1 GHz.
+     - serious
+     - Not mended in this landing. The compact redraw with equal, short RF wiring and a wiring
+       bench on a copy of the schematic with the estimated segments are planned.
+     - None yet. The branch rows stand in ``signoff/pending`` with their 'tool:' reason.
+
+Review of the choke-fed CE bias
+-------------------------------
+
+The change to the CE base bias was reviewed against the specification and a written summary of
+the change, by hand calculation and on a rebuild of the bias cell from the summary's figures with
+the kit's models (one core, self-heating on). Nothing of the project itself was simulated in
+that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The base feed alone moves OP1dB at ss_hot from 2.3 to 5.4 dBm, and the feed now sits in
+       the match cells. A model whose block runs feed the CE base otherwise gets the compression
+       wrong with only 1.4 dB of margin, and the model is held to the transistors on gain alone.
+     - serious
+     - The model's output half holds molvga_mn_mid with its choke, bypass and 100 ohm and the
+       real helper, driven at c1.
+     - Own row ``op1db_agreement`` at tt; ``make compression`` at five corners.
+   * - 2
+     - With each steering device a single instance, the kit's 10% area draw gives a step sigma of
+       about 0.5 dB (4 or 5 of 20 draws outside 12.0 plus or minus 0.6 dB on the rebuild).
+     - serious if the devices were single instances
+     - None needed. Each side of a pair is four Nx=1 instances with 30 ohm of rsil
+       degeneration, and the change does not move the step.
+     - Rows ``step_mismatch`` and ``phase_mismatch`` (20 draws); ``make mismatch``.
+   * - 3
+     - The phase margin was given at tt alone, and ff_cold is worse (the 100 ohm falls to about
+       73 ohm at bcs and -20 C).
+     - minor
+     - None needed. The least margin of the stage mirror loops is 52.6 deg, at ff_cold.
+     - Row ``bias_pm`` at every corner.
+   * - 4
+     - An AC run gets the self-heating feedback of the VBIC model backwards below about 1 MHz,
+       so the loop phase reads near 180 deg there, and a margin carried up from the low end can
+       read a whole turn off.
+     - minor
+     - The bias_loop bench takes the principal phase at each crossing.
+     - Row ``bias_pm``.
+   * - 5
+     - Without the feed's degeneration the mirror ratio drifts more with temperature: the output
+       CE current rises about 5.7% and the input CE current 6.7% from -20 to 85 C.
+     - minor
+     - None needed. The gain rises when hot and the power row is at typical alone.
+     - ``make selfheating`` (``doc/runs/selfheating.txt``): CE currents from -20 to 85 C.
+   * - 6
+     - The feed is stiff at DC only. Its closed-loop impedance peaks near 300 ohm at 300 to
+       450 MHz, so under an envelope near the loop's crossover the base returns partly to current
+       bias.
+     - minor
+     - None. The specification's compression row is for a CW tone.
+     - Not run. A two-tone run would show it.
+
+Checked and found sound in that review: the CE and CB Vce (unchanged, 1.127 V at tt), the IB
+node's headroom at ss_cold (0.45 V), the ballast drops against the coil's fixed resistance
+(0.1 mV), the choke's loss at 60 GHz (0.23 dB at the input, 0.08 dB at the interstage), the input
+coil retune (15 pH computed for the choke's 5.8 ohm), the thermal loop (0.12 to 0.23 from
+transients), the rectified base current at the 1 dB point (about 1 mV across the feed) and the
+start-up at ff_cold. K and abs(delta) of the whole chain, the extracted layout and the planted
+faults were not checked there.

@@ -52,6 +52,10 @@ class ModelError(Exception):
     """A block run that failed, or figures that the model cannot form from it."""
 
 
+class BeyondLevels(ModelError):
+    """A drive beyond the highest level that a stage was run at."""
+
+
 # TWO-PORTS
 
 def abcd_from_runs(forward, reverse):
@@ -171,7 +175,7 @@ class Stage:
         """Complex gain at amplitude against the small-signal gain."""
         amplitude = np.asarray(amplitude, float)
         if np.any(amplitude > self.highest * (1 + 1e-12)) or np.any(amplitude < 0):
-            raise ModelError(f"drive {float(np.max(amplitude)):.4g} lies beyond the highest level run, {self.highest:.4g}")
+            raise BeyondLevels(f"drive {float(np.max(amplitude)):.4g} lies beyond the highest level run, {self.highest:.4g}")
         square = np.minimum(amplitude ** 2, self.highest ** 2)
         return self._real(square) + 1j * self._imag(square)
 
@@ -198,13 +202,23 @@ def one_db_input(stages, couplings, drop_db=COMPRESSION_DB):
     def shortfall(amplitude):
         return float(db(cascade_compression(stages, couplings, amplitude))) + drop_db
 
-    # the highest first-stage drive that keeps every later stage inside the levels it was run at
+    # the highest first-stage drive that keeps every later stage inside the levels it was run at; a
+    # stage whose gain rises with drive takes a later one there sooner, so the search ends at the first
+    # drive that leaves the levels
     reach, gain = stages[0][0].highest, 1.0
     for index, coupling in enumerate(couplings):
         gain *= abs(stages[index][1] * coupling)
         reach = min(reach, stages[index + 1][0].highest / gain)
     grid = np.geomspace(stages[0][0].amplitudes[0], reach, 400)
-    values = [shortfall(amplitude) for amplitude in grid]
+    values = []
+    for amplitude in grid:
+        try:
+            values.append(shortfall(amplitude))
+        except BeyondLevels:
+            break
+    if not values:
+        raise ModelError("the lowest level already drives a later stage beyond its levels")
+    grid = grid[:len(values)]
     below = next((index for index, value in enumerate(values) if value <= 0), None)
     if below is None:
         raise ModelError(f"the cascade compresses by {-(values[-1] - drop_db):.2f} dB at most within the levels run, "
@@ -390,6 +404,10 @@ class Runs:
 
     def simulate(self, name, body, extra="", netlist=None):
         """Write and run one deck, and fail on any error ngspice reports."""
+        return self.finish(self.launch(name, body, extra, netlist))
+
+    def launch(self, name, body, extra="", netlist=None):
+        """Write one deck and start ngspice on it, for finish() to wait for."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         for stale in self.folder.glob(f"{name}_*.raw"):
@@ -404,11 +422,17 @@ class Runs:
             f".include {BENCHES / 'model' / body}",
             ".end", ""]))
         with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
-                                    stderr=subprocess.STDOUT, check=False)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+        return deck, log, process
+
+    @staticmethod
+    def finish(running):
+        deck, log, process = running
+        status = process.wait()
         errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.search(line.strip())]
-        if result.returncode != 0 or errors:
-            raise ModelError(f"{deck.name}: ngspice exit {result.returncode}; {errors[0] if errors else 'see ' + log.name}")
+        if status != 0 or errors:
+            raise ModelError(f"{deck.name}: ngspice exit {status}; {errors[0] if errors else 'see ' + log.name}")
         return log
 
 
@@ -590,6 +614,9 @@ def mismatch_sigmas(runs, matrices, opened):
 
 LEVELS_DBM = (-40.0, -34.0, -27.0, -22.0, -19.0, -16.5, -14.5, -12.5, -10.5, -8.5, -6.5, -4.5)  # available at RFIN
 DWELL = 2e-9  # each drive level; the output half settles within 0.01 dB in 1.3 ns at tt
+# The output half runs one level more, this far above the input half's highest drive mapped through
+# the small-signal coupling, because an input half whose gain rises with drive reaches past that.
+OUTPUT_HEADROOM_DB = 2.0
 RAMP = 0.05e-9
 WINDOW_PERIODS = 15
 START = 0.1e-9
@@ -800,7 +827,7 @@ def echoed(log, names):
 
 # Each range of the whole amplifier starts from a power-up in that range, as the benches do
 # (benches/start.inc), since from ngspice's own start gmin stepping can turn back at a fold.
-POWER_UP = "tran 1n 1u 0.99u uic"
+POWER_UP = "tran 1n 1u 0.99u 10n uic"
 RANGE_SETTING = {"high": "", "low": "alter vrange dc = 0"}
 
 
@@ -853,9 +880,6 @@ def figures(runs):
     found["model_step_db"] = found["model_gain_high_db"] - found["model_gain_low_db"]
     found["model_phase_change_deg"] = float(phase_change_deg(phase_deg(at_centre(model["high"])),
                                                              phase_deg(at_centre(model["low"]))))
-    if os.environ.get("SIGNOFF_CORNER") == MISMATCH_CORNER:
-        found.update(mismatch_sigmas(runs, matrices, opened))
-
     # the two halves at 60 GHz, each between its real source and load
     first = at_centre(cascade(*(matrices[block] for block in HALVES["input"][0])))
     second = at_centre(output_half(matrices, "high"))
@@ -864,25 +888,39 @@ def figures(runs):
     if abs(2 * split.first_gain * split.coupling * split.second_gain / at_centre(model["high"]) - 1) > 1e-6:
         raise ModelError("the two halves do not multiply to the cascade")
 
-    # noise of each half, referred to its noiseless source
-    check = echoed(runs.simulate("noise_check", "noise_check.inc"), ("rsil_noise_ratio",))
-    if abs(check["rsil_noise_ratio"] - 1) > 0.02:
-        raise ModelError(f"rsil thermal noise is {check['rsil_noise_ratio']:.3f} of 4kTR, so .noise cannot be trusted")
-
     # compression of each half, between its real source and load
     emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.array(LEVELS_DBM) / 10))
     drive = emf * abs(split.first_gain * split.coupling)
+    drive = np.append(drive, drive[-1] * 10 ** (OUTPUT_HEADROOM_DB / 20))
     voltages = operating_point(runs.folder / "amp_op_high.raw")
     if "xdut.bias_out" not in voltages:
         raise ModelError("the whole amplifier's operating point has no bias_out")
-    drives = {"input": input_drive(complex(input_impedance(output_stage, Z0)), emf, voltages["xdut.bias_out"]),
-              "output": output_drive(split.source, drive)}
+    drives = {"output": output_drive(split.source, drive),
+              "input": input_drive(complex(input_impedance(output_stage, Z0)), emf, voltages["xdut.bias_out"])}
     for half, lines in drives.items():
         (runs.folder / f"{half}_half.sp").write_text(opened_amplifier(half=half))
         (runs.folder / f"{half}_nodeset.sp").write_text(nodesets(runs.folder / "amp_op_high.raw", half))
         (runs.folder / f"stage_{half}_drive.sp").write_text(lines)
+
+    # The output half's run is the longest, so it runs beside the others.
+    def stage_run(half, launch):
         includes = f".include {runs.folder / f'{half}_half.sp'}\n.include {runs.folder / f'{half}_nodeset.sp'}"
-        log = runs.simulate(f"stage_{half}", f"stage_{half}.inc", extra=includes)
+        return launch(f"stage_{half}", f"stage_{half}.inc", extra=includes)
+
+    running = stage_run("output", runs.launch)
+    try:
+        if os.environ.get("SIGNOFF_CORNER") == MISMATCH_CORNER:
+            found.update(mismatch_sigmas(runs, matrices, opened))
+
+        # noise of each half, referred to its noiseless source
+        check = echoed(runs.simulate("noise_check", "noise_check.inc"), ("rsil_noise_ratio",))
+        if abs(check["rsil_noise_ratio"] - 1) > 0.02:
+            raise ModelError(f"rsil thermal noise is {check['rsil_noise_ratio']:.3f} of 4kTR, so .noise cannot be trusted")
+        stage_run("input", runs.simulate)
+    except BaseException:
+        running[2].kill()
+        raise
+    log = runs.finish(running)
     output_noise = echoed(log, ("input_noise",))["input_noise"] ** 2
     factors = [noise_factor(input_noise, Z0), current_noise_factor(output_noise, split.source.real)]
     found["model_nf_db"] = float(10 * np.log10(friis(factors, [float(available_gain(first, Z0))])))

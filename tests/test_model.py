@@ -142,6 +142,25 @@ def test_coupling_between_stages_scales_the_second_drive():
     assert halved == pytest.approx(2 * plain, rel=1e-4)
 
 
+def test_expanding_first_stage_ends_the_search_where_the_second_leaves_its_levels():
+    # the first stage's gain rises by 20% at full drive, so the second stage leaves its levels
+    # before the small-signal reach; its 1 dB point lies inside them and is still found
+    first, second = cubic(1.0, 0.4), cubic(1.0, -1.0)
+    stages = [(sampled(first, 1.0), 1.0), (sampled(second, 1.0), 1.0)]
+
+    def exact(amplitude):
+        inner = amplitude * first(amplitude)
+        return 20 * np.log10(abs(first(amplitude) * second(inner))) + 1
+
+    expected = brentq(exact, 1e-3, 0.6)
+    assert model.one_db_input(stages, [1.0]) == pytest.approx(expected, rel=1e-4)
+
+    # with the second stage run to a lower level, the 1 dB point lies beyond it and the search fails
+    short = [(sampled(first, 1.0), 1.0), (sampled(second, 0.4), 1.0)]
+    with pytest.raises(model.ModelError, match="at most"):
+        model.one_db_input(short, [1.0])
+
+
 def test_compression_not_reached_within_the_levels_fails():
     stage = sampled(cubic(1.0, -0.01), 1.0)
     with pytest.raises(model.ModelError, match="at most"):

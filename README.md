@@ -115,9 +115,9 @@ series resistance that gives Q = 15 at 60 GHz.
 |---|---|
 | molvga_bias | npn13G2 master mirror of four ballasted draws with an nMOS beta helper, pMOS current outputs IB_IN and IB_OUT with weak bleeds, rails VHI, VLO and VCB1 from pMOS followers in error-amplifier loops, and 4 pF across VHI and VLO; each loop leaves the cell as a pair of ports that the top level joins |
 | molvga_range | VDDD-gated level shifter with a low-range default, a VDDD detector and break-before-make drivers |
-| molvga_in | CE-CB stage at 9 mA with a 200 fF cap_cmim at the CB base and its local mirror (two reference draws, base ballast), whose helper gate is the port IB_SENSE |
-| molvga_out | drawn: CE at 24 mA, eight steering pairs with 30 ohm rsil each and 300 fF on every base, 32 pMOS base switches, local mirror whose helper gate is the port IB_SENSE, dump node decoupling of two 5.4 pF plates; kit devices only |
-| molvga_mn_in, molvga_mn_mid, molvga_mn_out | L-sections of coils and cap_cmim, the collector coils with their bypass, the 60 pH output coil and the damped pin decoupling |
+| molvga_in | CE-CB stage at 9 mA with a 200 fF cap_cmim at the CB base and its local mirror (two reference draws, base ballast), whose helper gate is the port IB_SENSE and whose helper source, the CE base bias, is the port BIAS |
+| molvga_out | drawn: CE at 24 mA, eight steering pairs with 30 ohm rsil each and 300 fF on every base, 32 pMOS base switches, local mirror whose helper gate is the port IB_SENSE and whose helper source is the port BIAS, dump node decoupling of two 5.4 pF plates; kit devices only |
+| molvga_mn_in, molvga_mn_mid, molvga_mn_out | L-sections of coils and cap_cmim, the collector coils with their bypass, the 60 pH output coil and the damped pin decoupling; in molvga_mn_in and molvga_mn_mid the CE base feed, a 400 pH choke from the base to a 2 pF bypass and 100 ohm of rsil from there to BIAS |
 
 ## Verification
 
@@ -135,10 +135,8 @@ length and widths of each collector-tree branch, failing unless all eight are eq
 
 The planted faults are patches under `tests/faults/`, which signoff applies to a copy of the
 project: RSEL and RSELB swapped at the range cell (row gain), one fixed pair's degeneration drawn
-at half length (row step), the stage-current reference pMOS at twice its width (row op1db), and one
-dump collector drawn to OUT (LVS of `signoff/molvga_out.toml`). The first stands in the pending
-list because its copy loses its operating point at tt. The third stands there because the op1db
-row already misses at ss_hot without it, so signoff counts no catch.
+at half length (row step), the stage-current reference pMOS at twice its width, which halves both
+CE currents (row op1db), and one dump collector drawn to OUT (LVS of `signoff/molvga_out.toml`).
 
 | Command | What it does |
 |---|---|
@@ -146,12 +144,11 @@ row already misses at ss_hot without it, so signoff counts no catch.
 | `make layout` | draws molvga_out with klayout.db (`$PYTHON_EXE` must have the klayout module) |
 | `make test` | the pytest cases of the post-processing code |
 | `make check` | `make test`, then `signoff run` on each configuration in `signoff/`; this is the CI test command |
-| `make mismatch` | 300 mismatch samples of the sparam bench at tt, recorded in `doc/runs/mismatch.txt` |
+| `make mismatch` | mismatch samples of the sparam bench, 300 at tt and 100 each at ss_hot and ff_hot, recorded in `doc/runs/mismatch.txt`, `mismatch_ss_hot.txt` and `mismatch_ff_hot.txt` |
 | `make crossings` | the bias, range, sparam and noise benches at seven points beyond the corners, recorded in `doc/runs/crossings.txt` |
 | `make admittance` | the admittance at OUT of molvga_out alone in both ranges, recorded in `doc/runs/admittance.txt` |
 | `make selfheating` | CE currents and junction rise from -20 to 85 C, recorded in `doc/runs/selfheating.txt` |
-| `make compression` | a power sweep of the whole amplifier at 60 GHz at tt and ss_cold, recorded in `doc/runs/compression.txt` |
-| `make op1db-attempts` | the model at tt and ss_hot on clones patched with each attempt under `signoff/runs/attempts/`, recorded in `doc/runs/op1db_attempts.txt` |
+| `make compression` | a power sweep of the whole amplifier at 60 GHz and the model bench at the five corners, side by side in `doc/runs/compression.txt` |
 | `make touchstone` | the sparam bench at the five corners, written as `build/touchstone/molvga_CORNER_RANGE.s2p` |
 | `make datasheet` | the runs behind the datasheet curves, then every PNG in `doc/` |
 
@@ -160,7 +157,12 @@ revision, failed runs included. `.ci/run` installs the Python packages of `requi
 (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`.
 
 The benches are plain ngspice decks in `benches/`. Each feeds IREF from a 100 uA source with
-1 Mohm of output resistance, as a reference mirror would:
+1 Mohm of output resistance, as a reference mirror would. Every bench that takes an operating
+point of the amplifier starts each range from a power-up transient, and runs its analyses on a
+copy of the deck that holds the end of that transient as nodesets (`benches/start.inc`,
+`molvga/start.py`), because ngspice's own start can lose the operating point of the drawn core at
+some mismatch draws and temperatures (see `doc/design_notes.rst`). The function bench keeps its
+physical power-up from a VCC ramp.
 
 | Bench | What it runs |
 |---|---|
