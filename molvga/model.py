@@ -827,7 +827,7 @@ def echoed(log, names):
 
 # Each range of the whole amplifier starts from a power-up in that range, as the benches do
 # (benches/start.inc), since from ngspice's own start gmin stepping can turn back at a fold.
-POWER_UP = "tran 1n 1u 0.99u 10n uic"
+POWER_UP = "tran 1n 1u 0.99u 1n uic"
 RANGE_SETTING = {"high": "", "low": "alter vrange dc = 0"}
 
 

@@ -28,68 +28,30 @@ current, and with it the input match, is the same in both ranges.
 The output stage molvga_out is drawn (`layout/molvga_out.py`) and every row of
 `signoff/molvga.toml` is judged with it extracted (capacitance only); the other cells are
 simulated from their schematics. The extracted and model columns come from the `signoff run
-signoff/molvga.toml` run of revision 41dc154. The schematic column comes from `signoff sim
+signoff/molvga.toml` run of revision be24e1c. The schematic column comes from `signoff sim
 signoff/molvga.toml sparam noise bias_loop --schematic --samples 0` at the same five corners on
-revision 1714c27, whose circuit is the same; the function and model benches were not run on the
-schematic. Typical is tt, 2.5 V, 27 C; the worst is over the five corners (tt, ss_cold, ss_hot,
-ff_cold, ff_hot) and, where marked, over 20 fixed-seed mismatch samples at tt. The datasheet,
-`doc/datasheet.rst`, gives the curves and the figures per corner.
+the same revision; the function and model benches were not run on the schematic. Typical is tt,
+2.5 V, 27 C; the worst is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where
+marked, over 20 fixed-seed mismatch samples at tt. The datasheet, `doc/datasheet.rst`, gives the
+curves and the figures per corner.
 
-| Figure | Limit | Extracted, typical | Extracted, worst | Schematic, worst | Bench |
-|---|---|---|---|---|---|
-| Gain at 60 GHz, high range | at least 14 dB | 23.2 dB | 17.0 dB (ss_hot) | 18.9 dB (ss_hot) | sparam |
-| -3 dB band, high range | covers 56 to 64 GHz | 44.8 to 77.8 GHz | 47.2 GHz lower edge (ff_cold), 73.9 GHz upper edge (ss_hot) | 60.7 GHz lower edge (ff_cold), missed at three corners | sparam |
-| Range step at 60 GHz | 12.0 ± 0.6 dB | 12.14 dB | 11.97 dB (ss_hot), 12.20 dB (ff_cold); 12.00 to 12.27 dB over mismatch | 12.27 to 12.32 dB | sparam |
-| Phase change between ranges | at most 10 deg | 6.0 deg | 7.8 deg (ss_hot); 6.5 deg over mismatch | 6.7 deg (ss_hot) | sparam |
-| K, 1 to 110 GHz, high and low range | above 1 | 29.9, 76.0 | 12.9, 39.5 (ff_cold) | 15.2, 39.4 (ff_cold) | sparam |
-| abs(delta), 1 to 110 GHz, high and low range | below 1 | 0.93, 0.92 | 0.95, 0.92 (ff_cold) | 0.95, 0.92 (ff_cold) | sparam |
-| Supply power | at most 110 mW | 98.6 mW | | not run | function |
-| Highest DC Vce of any HBT | at most 1.5 V | 1.30 V | 1.39 V (ff_cold) | not run | function |
-| Transient gain from power-up, high range | at least 14 dB | 22.8 dB | | not run | function |
-| Transient range step | 12.0 ± 0.6 dB | 12.10 dB | 11.93 dB (ss_hot) | not run | function |
-| Phase margin of the bias loops | at least 45 deg | 61.8 deg | 58.1 deg (ss_hot) | 58.2 deg (ss_hot) | bias_loop |
-| Output 1 dB compression, from the model | at least 4 dBm | 7.9 dBm | 2.9 dBm (ss_hot), missed | | model |
-| Model against transistors | at most 0.5 dB | 0.03 dB | 0.05 dB (ff_cold) | | model |
-| S11, 56 to 64 GHz (stretch) | below -10 dB | -9.1 dB, missed | -6.1 dB (ff_cold), missed | -6.1 dB (ff_cold), missed | sparam |
-| Noise figure at 60 GHz (stretch) | below 8 dB | 4.0 dB | 5.9 dB (ss_hot) | 5.5 dB (ss_hot); ff_hot lost its operating point | noise |
+RESULTS_TABLE
 
 Rows of our own (extracted core):
 
-| Row | Limit | Typical | Worst | Bench |
-|---|---|---|---|---|
-| dump_ripple, dump node against the output swing | at most 0.05 | 0.019 | 0.020 (ff_hot) | sparam |
-| power_up_range, low range with VDDD absent against the low range | -1 to 1 dB | -0.03 dB | -0.08 dB (ss_hot) | function |
-| power_up_bases, steering bases against their rail with VDDD absent | at most 50 mV | 1.2 mV | 4.0 mV (ss_hot) | function |
-| range_settle_gain, output within 0.1 dB after a RANGE edge | at most 5 ns | 1.9 ns | 2.6 ns (ss_hot) | function |
-| range_settle_phase, output within 1 deg after a RANGE edge | at most 3 ns | 1.5 ns | 1.9 ns (ss_hot) | function |
-| self_heating, junction rise of the output CE | at least 5 K | 14.0 K | 12.6 K (ss_hot) | function |
-| power_up_vce, highest Vce of a conducting HBT at power-up (stretch) | at most 1.6 V | 2.26 V, missed | 2.39 V (ff_cold), missed | function |
-| op1db_agreement, model's OP1dB against a transistor bracket around it, tt only (`signoff sim` at 77d038f) | at most 0.5 dB | 0.02 dB | | model |
-| step of molvga_out alone (`signoff/molvga_out.toml`, SIGNOFF PASS) | 12.0 ± 0.6 dB | 12.11 dB | 11.95 dB (ss_hot), 12.18 dB (ff_hot) | out |
+OWN_TABLE
 
-The output 1 dB compression point missed its limit at ss_hot on the circuit of that run, where
-the gain was 17 dB and both stages compressed about equally. Three attempts within the 110 mW
-supply limit stayed below 4 dBm there (`make op1db-attempts`), so the row stands in
-`signoff/pending` with its figure. That model also read optimistic: a transistor power sweep
-(`make compression`) gave 6.0 dBm at tt against its 7.9 dBm. Since the CE bases take their bias
-through chokes and the model opens the amplifier at c1, `signoff sim signoff/molvga.toml model`
-at revision 77d038f gives 9.14 dBm at tt and 5.74 dBm at ss_hot, and its transistor bracket at
-tt 9.12 dBm (own row `op1db_agreement`, 0.02 dB against at most 0.5 dB). The transistor sweep
-of `make compression` at 964d9d3 lies within 0.12 dB of the model at tt, ss_cold, ss_hot and
-ff_cold. At ff_hot the whole amplifier lost its operating point in every run, so neither gives a
-figure there.
+Both CE stages take their base bias from their mirror's helper through a choke, so the mean
+current rises with drive and the output 1 dB compression point clears 4 dBm at every corner. The
+model opens the amplifier at the input stage's cascode collector and agrees with the transistors
+within 0.12 dB where the compression record has both (`make compression`). Every bench starts
+each range's operating point from a power-up transient, which converges at every corner, every
+mismatch draw of the records and every temperature of the self-heating sweep.
 
 The branch rows (step and phase with the collector-tree branches skewed) stand in the pending
 list: Magic extracts no inductance, and the layout script holds the eight branches equal instead.
 The drawn core covers 70,830 um2 (`molvga_out.area_um2`). What is not met or not built yet is
 listed in `signoff/pending`.
-
-ngspice does not find the operating point of the whole circuit at every point (pending row
-`op_extracted`). All 300 mismatch draws at tt converge, but the self-heating sweep loses 10 C,
-20 draws at ff_hot lose 7, and the planted fault with the range selects swapped loses tt. Every
-start that converges gives the same figures, and no circuit change tried so far removes the lost
-points without moving them elsewhere (see `doc/design_notes.rst`). The model's block runs start
-from the whole amplifier's operating point and converge at every corner.
 
 ![molvga_out drawn](doc/molvga_out_layout.png)
 
