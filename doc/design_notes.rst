@@ -4,18 +4,17 @@ Design notes
 The whole amplifier is on transistors, and the output stage molvga_out is drawn
 (``layout/molvga_out.py``) and simulated from its extraction (capacitance only). The other cells
 are simulated from their schematics. Unless a note says otherwise, the figures below come from the
-``signoff run signoff/molvga.toml`` run of revision 3b12b26 (circuit as in 1770097), with the
-drawn core extracted. Values at tt are from the function bench, averaged over 30 whole periods of
-the 60 GHz tone in the high-range window.
+``signoff run signoff/molvga.toml`` run of revision ba22242, with the drawn core extracted. Values
+at tt are from the function bench, averaged over 30 whole periods of the 60 GHz tone in the
+high-range window.
 
 Operating point at typical
 --------------------------
 
-The supply draws 98.6 mW at 2.5 V (function bench at tt, the larger of the two ranges). The
-mirrors set 24.0 mA in the output CE and 9.0 mA in the input CE (sparam bench at tt, from the
-operating point), and the bias cell draws 5.8 mA including the 2 mA of each of IB_IN and IB_OUT
-(bias bench at tt, crossing record). The output CE junctions sit 14.0 K above ambient, the input
-CE junctions 14.7 K.
+The supply draws 100.9 mW at 2.5 V (function bench at tt, the larger of the two ranges). The
+mirrors set 24.4 mA in the output CE and 9.3 mA in the input CE (sparam bench at tt, from the
+operating point), and each CE base takes its DC from its mirror's helper through 110 ohm and a
+choke. The output CE junctions sit 14.2 K above ambient and its mirror reference 12.5 K.
 
 .. list-table:: Vce of every class of HBT, function bench, high range (low range where it differs)
    :header-rows: 1
@@ -24,26 +23,26 @@ CE junctions 14.7 K.
      - tt (V)
      - ff_cold (V)
    * - output CE
-     - 1.104
-     - 1.196
+     - 1.101
+     - 1.191
    * - steering signal device
-     - 1.215 (low range 1.276)
-     - 1.280 (1.333)
+     - 1.214 (low range 1.276)
+     - 1.277 (1.333)
    * - steering dump device
-     - 1.296 (low range 1.250)
-     - 1.351 (1.316)
+     - 1.296 (low range 1.249)
+     - 1.352 (1.315)
    * - output mirror reference
-     - 1.159
-     - 1.256
+     - 1.102
+     - 1.239
    * - input CE
-     - 1.157
-     - 1.237
+     - 1.155
+     - 1.236
    * - input CB
-     - 1.254
-     - 1.314
+     - 1.253
+     - 1.313
    * - input mirror reference
-     - 1.173
-     - 1.265
+     - 1.098
+     - 1.245
    * - bias master
      - 1.111
      - 1.323
@@ -51,21 +50,21 @@ CE junctions 14.7 K.
      - 1.072, 1.071
      - 1.179, 1.178
    * - bias sink for the VLO replica
-     - 0.802
-     - 0.899
+     - 0.797
+     - 0.898
    * - bias source reference
      - 0.866
-     - 1.222
+     - 1.221
    * - Vbe replicas of VHI, VCB1 and VLO
-     - 1.258, 1.259, 1.235
-     - 1.321, 1.322, 1.391
+     - 1.257, 1.259, 1.240
+     - 1.321, 1.322, 1.392
 
-The highest settled Vce at any corner is 1.391 V (the VLO replica at ff_cold), against 1.5 V. VHI
-and VLO sit at 2.057 V and 1.753 V at tt, and the CB emitter nodes at 1.196 V (output) and 1.158 V
+The highest settled Vce at any corner is 1.392 V (the VLO replica at ff_cold), against 1.5 V. VHI
+and VLO sit at 2.058 V and 1.748 V at tt, and the CB emitter nodes at 1.195 V (output) and 1.155 V
 (input).
 
 During power-up the highest Vce of a device carrying more than 10% of its settled current is
-2.12 to 2.39 V (stretch row ``power_up_vce``, at most 1.6 V, missed at every corner). It is the
+2.11 to 2.38 V (stretch row ``power_up_vce``, at most 1.6 V, missed at every corner). It is the
 bias source reference while the stage-current gate node slews down, and the steering devices at
 the end of the 10 ns VCC ramp.
 
@@ -74,14 +73,15 @@ Gain budget
 
 The stages have far more gain than the plan's 11 dB each: about 22 dB of maximum stable gain per
 stage at 60 GHz. The output load stays near 50 ohm for output power and the interstage match sets
-the total. On the extracted core the gain is 23.2 dB at tt, 17.0 dB at ss_hot and 28.8 dB at
-ff_cold (sparam), with K above 12 at every corner. The -3 dB band runs from 44.8 to 77.8 GHz at
-tt, and from 42.0 to 73.9 GHz at ss_hot and 47.2 to 81.3 GHz at ff_cold.
+the total. On the extracted core the gain is 25.0 dB at tt, 18.4 dB at ss_hot and 31.0 dB at
+ff_cold (sparam), with K above 10 at every corner. The -3 dB band runs from 43.4 to 73.2 GHz at
+tt, and from 39.6 to 68.6 GHz at ss_hot and 46.8 to 75.6 GHz at ff_cold.
 
 The match was tuned on the extracted core. Run on the schematic alone (``signoff sim
-signoff/molvga.toml sparam noise bias_loop --schematic --samples 0``), which now carries no wire
-loads, the band moves up: its lower edge is 57.5 GHz at tt and 60.7 GHz at ff_cold, outside the
-56 GHz limit. The rows are judged on the extracted core; the schematic view is for reference.
+signoff/molvga.toml sparam noise bias_loop --schematic --samples 0`` at ba22242), which carries
+no wire loads, the band moves up: its lower edge is 53.7 GHz at tt and 56.3 GHz at ff_cold,
+outside the 56 GHz limit. The rows are judged on the extracted core; the schematic view is for
+reference.
 
 The drawn core
 --------------
@@ -92,21 +92,27 @@ pair interleaved, and a grounded dummy at each row end. The collector tree is an
 branch from the CE to a degeneration resistor is the same sequence of segments, 134.80 um long
 (``make layout`` prints each one). OUT runs on one TopMetal1 strap with grounded Metal4 over the
 emitter rows; the extraction puts 55 fF on OUT, about 1 fF a pair of it to the emitter nodes and
-2 fF to the dump node.
+2 fF to the dump node. The mirror helper's source leaves the core as the port BIAS, and the CE
+base feed (choke, bypass and 100 ohm) sits in molvga_mn_mid outside it.
 
 Robustness
 ----------
 
 Records under ``doc/runs/`` hold the longer runs, each with the command that made it:
 
-- ``make mismatch``, 300 draws of sparam at tt on the extracted core: sigma 0.27 dB of gain,
-  0.065 dB of step and 0.16 deg of phase change; the output CE current has 5.0% sigma and the
-  input CE current 5.1%. All 300 draws converged.
-- ``make crossings``: every crossing point converges on every bench and holds every row, the S11
-  stretch row aside.
+- ``make mismatch`` (ba22242), 300 draws of sparam at tt and 100 each at ss_hot and ff_hot on
+  the extracted core: every draw converged and none misses a locked row. At tt the gain has
+  0.35 dB of sigma, the step 0.062 dB and the phase change 0.175 deg; the output CE current has
+  7.2% sigma and the input CE current 8.9%, up from 5.0% and 5.1% with the ballasted base feeds
+  (note "Mirror spread under mismatch"). The upper band edge at ss_hot falls to 64.05 GHz in the
+  worst draw.
+- ``make crossings`` (ba22242): every crossing point converges on every bench and holds every
+  row. The S11 stretch row misses at two of the seven points (-8.9 dB at ff, 2.375 V, 85 C and
+  -7.7 dB at ff_cold with wcs passives).
 - ``make admittance``: the admittance at OUT of molvga_out alone in both ranges at 60 GHz.
-- ``make selfheating``: CE currents and junction rise from -20 to 85 C at tt. It lost the
-  operating point at 10 C, and holds 13.8 to 14.1 K of rise in the output CE at the others.
+- ``make selfheating`` (ba22242): CE currents and junction rise from -20 to 85 C at tt. All
+  eight temperatures converge, with 14.1 to 14.2 K of rise in the output CE and 23.8 to 24.9 mA
+  in it.
 
 Design failures met
 -------------------
@@ -133,7 +139,8 @@ Beta-helper loops short of phase margin
   rail 47 deg at ss_hot, where the cells alone had shown more. The reference base pole and the
   off-base load were the cause. The stage mirrors now have 4.7 pF at the reference collector
   and 100 fF across the reference ballast, and the VLO error amplifier has 4 pF. The least
-  margin was then 66.4 deg, and is 58.1 deg since the span capacitor went in (bias_loop, ss_hot).
+  margin was then 66.4 deg, and 58.1 deg after the span capacitor went in (bias_loop, ss_hot). With
+  the choke-fed CE bases it is 52.6 deg, at ff_cold (notes below).
 
 Operating point lost at ss_hot
   A stronger VLO pull-up (3.3 kohm) made ngspice fail the operating point at ss_hot: gmin and
@@ -230,9 +237,11 @@ Warnings in the logs
   model's limits.
 
 S11 over corners
-  The stretch row S11 (at most -10 dB from 56 to 64 GHz) is met at no corner on the extracted
-  core: -9.07 dB at tt and -6.07 dB at ff_cold. The input L-section was last tuned before the
-  drawn core.
+  The stretch row S11 (at most -10 dB from 56 to 64 GHz) was met at no corner on the extracted
+  core with resistor-fed CE bases: -9.07 dB at tt and -6.07 dB at ff_cold. The input L-section
+  had last been tuned before the drawn core. Since the retune for the base choke it is met at tt
+  (-11.3 dB) and missed at the four other corners, worst -6.9 dB at ff_cold (signoff run at
+  ba22242).
 
 Range edges at ss_hot
   At a RANGE edge six steering bases move from VHI to VLO and six the other way, so their charge
@@ -241,10 +250,32 @@ Range edges at ss_hot
   reopened, and the output took 7.1 ns to settle to 0.1 dB and 3.2 ns to settle to 1 deg (own rows
   ``range_settle_gain``, at most 5 ns, and ``range_settle_phase``, at most 3 ns). The charge
   closes the gap and leaves the common level alone, so the fix is a 4 pF capacitor across the
-  two rails. With it the gap stays near 222 mV at ss_hot, and the output settles in 2.6 ns and
+  two rails. With it the gap stays near 222 mV at ss_hot, and the output settled in 2.6 ns and
   1.9 ns at ss_hot and in 1.9 ns and 1.5 ns at tt (function bench on the extracted core, dev runs
-  of the committed circuit). An 8 pF capacitor gave 2.1 ns at ss_hot, but took the VLO loop
-  margin to 53 deg against 58 deg with 4 pF and 66 deg without (bias_loop at ss_hot).
+  of the circuit at 4b79371). An 8 pF capacitor gave 2.1 ns at ss_hot, but took the VLO loop
+  margin to 53 deg against 58 deg with 4 pF and 66 deg without (bias_loop at ss_hot). On the
+  circuit with choke-fed CE bases the figures are 3.1 ns and 1.7 ns at ss_hot and 1.8 ns and
+  1.4 ns at tt, with the gap at least 210 mV at every corner (signoff run at ba22242).
+
+Range settling with a kit buffer
+  The function bench drives RANGE from an ideal 50 ps edge through 200 ohm. A copy of the bench
+  with RANGE from sg13g2_buf_2 on VDDD (100 ps input edges), run at ss_hot on the circuit of
+  ba22242 and not committed, gave 3.8 ns to 0.1 dB and 2.4 ns to 1 deg after the falling edge and
+  2.6 ns and 2.05 ns after the rising edge, against 3.1, 1.7, 2.3 and 1.7 ns in the bench. Another
+  copy with the tone left on through the rising edge gave the bench's figures to 0.05 ns. The
+  0.1 dB point lies on a slow tail (0.10 dB off 3 ns after the falling edge, 0.05 dB at 7 ns)
+  while the rail loops bring the VHI-VLO gap back from 222 mV to 304 mV over about 50 ns, so a
+  few hundredths of a dB in the tail move the figure by nanoseconds. The own row
+  ``range_settle_gain`` (at most 5 ns) is met in both. A larger span capacitor would shorten the
+  tail at the cost of VLO loop margin (note above).
+
+RANGE driven slowly
+  RANGE is the source of the level shifter's common-gate reset device, so it sinks the shifter's
+  current, and the shifter has no hysteresis. A copy of the range bench with RANGE ramped from 0
+  to VDDD in 1 us through 1 kohm (range cell alone, ba22242, not committed) toggled RSEL 43 times
+  over 150 ns at ff_hot while RANGE passed 0.58 to 0.66 V, and switched once at tt. The port
+  tables of the README and the datasheet now ask for RANGE from a VDDD CMOS logic gate. The
+  cell is unchanged.
 
 Rail decoupling and range changes
   A range change moves about 0.55 pC of base charge from VHI to VLO. We first tried 20 pF of
@@ -274,8 +305,8 @@ Half-degeneration fault lost at ff_hot
   signoff read an error there rather than a failed step and counted the fault as not caught. The
   cause is the operating-point failure above. Since the span capacitor went in, the faulted copy
   converges at all five corners and its step reads 10.37 to 10.77 dB (sparam, a copy of the
-  committed circuit with the patch applied). Its mismatch draws at ff_hot still lose the
-  operating point in 8 of 20.
+  committed circuit with the patch applied). Its mismatch draws at ff_hot then lost the
+  operating point in 8 of 20, before the benches started from a power-up.
 
 Block runs lost at the hot corners
   The model's block runs first started from nothing, like every bench. At ss_hot and ff_hot a

@@ -192,8 +192,8 @@ were read at a RANGE edge and at power-up. The cases below came from that readin
      - VHI pull-up 800 ohm with a wider follower, and rail compensation split between GND and
        VCC, so the rails come up with VCC before the stage currents. That left 7.1 ns at
        ss_hot, where the rails still closed to 145 mV apart. A 4 pF capacitor across VHI and
-       VLO now holds the gap near 222 mV, and the edge settles in 2.6 ns (gain) and 1.9 ns
-       (phase) at ss_hot. The power-up Vce is still above 1.6 V for a few ns (the bias source
+       VLO now holds the gap near 222 mV, and the edge settles in 3.1 ns (gain) and 1.7 ns
+       (phase) at ss_hot (signoff run at ba22242). The power-up Vce is still above 1.6 V for a few ns (the bias source
        reference while the IB gate node slews, and the steering devices at the end of the VCC
        ramp).
      - Own rows ``range_settle_gain`` and ``range_settle_phase`` at every corner; stretch row
@@ -478,3 +478,21 @@ coil retune (15 pH computed for the choke's 5.8 ohm), the thermal loop (0.12 to 
 transients), the rectified base current at the 1 dB point (about 1 mV across the feed) and the
 start-up at ff_cold. K and abs(delta) of the whole chain, the extracted layout and the planted
 faults were not checked there.
+
+Documents against the circuit
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - Datasheet and README figures predated the choke-fed bases; the RANGE port named no drive.
+     - minor
+     - Figures renewed from ba22242 runs; port tables ask for a CMOS gate.
+     - ``signoff run``; ``make datasheet``

@@ -116,7 +116,11 @@ def _levels(path, rows):
 
 
 def compression_record(path):
-    """Header commands and the transistor levels of each corner from the compression record."""
+    """Header commands, the transistor levels of each corner and the failed levels from the compression record.
+
+    A level whose output reads 'failed' is left out of its corner and returned as (corner, level); a corner
+    with fewer than two levels that ran is left out whole.
+    """
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -137,20 +141,26 @@ def compression_record(path):
         elif corner and line.startswith("|"):
             sections[corner].append(line)
 
-    found = {}
+    found, failed = {}, []
     for corner, lines in sections.items():
         if len(lines) < 3:
             raise PlotError(f"{path}: the {corner} section holds no table")
         head = [cell.strip().lower() for cell in lines[0].strip().strip("|").split("|")]
         columns = [_column(path, corner, head, words) for words in (("input", "pin"), ("output", "pout"), ("gain",))]
-        try:
-            rows = np.array([[float(cells[index]) for index in columns] for cells in runs.table_rows("\n".join(lines))])
-        except (ValueError, IndexError):
-            raise PlotError(f"{path}: a row of the {corner} table is malformed") from None
-        found[corner] = _levels(f"{path}, {corner}", rows)
+        rows = []
+        for cells in runs.table_rows("\n".join(lines)):
+            try:
+                if len(cells) > columns[1] and cells[columns[1]] == "failed":
+                    failed.append((corner, float(cells[columns[0]])))
+                    continue
+                rows.append([float(cells[index]) for index in columns])
+            except (ValueError, IndexError):
+                raise PlotError(f"{path}: a row of the {corner} table is malformed") from None
+        if len(rows) >= 2:
+            found[corner] = _levels(f"{path}, {corner}", np.array(rows))
     if not found:
-        raise PlotError(f"{path}: no table under a corner heading")
-    return commands, found
+        raise PlotError(f"{path}: no corner with two levels that ran")
+    return commands, found, failed
 
 
 def _column(path, corner, head, words):
@@ -385,9 +395,13 @@ def compression(record, model, path, made):
     commands, sources = [], []
     corners = {}
     if record is not None:
-        record_commands, corners = compression_record(record)
+        record_commands, corners, failed = compression_record(record)
         commands += record_commands
         sources.append(f"The points are transistor runs, {EXTRACTED}")
+        lost = sorted({corner for corner, _ in failed}, key=list(COLOURS).index)
+        if lost:
+            sources.append("Levels that failed in the record are left out: " + ", ".join(
+                f"{corner} {len([1 for name, _ in failed if name == corner])}" for corner in lost))
     levels = None
     if model is not None:
         model_command, found, failures = corner_runs(model, "model", ["tt"])

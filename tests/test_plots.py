@@ -79,12 +79,23 @@ def test_damaged_model_levels_fail(tmp_path, text):
 
 
 def test_record_levels_of_each_corner():
-    commands, corners = plots.compression_record(CASES / "compression_record.txt")
+    commands, corners, failed = plots.compression_record(CASES / "compression_record.txt")
     assert commands[0].startswith("signoff sim signoff/runs/molvga_runs.toml compression")
-    assert list(corners) == ["tt", "ss_hot"]
+    assert list(corners) == ["tt", "ss_hot"] and failed == []
     assert np.array_equal(corners["tt"]["pin_dbm"], [-30, -20, -10])
     assert np.array_equal(corners["ss_hot"]["pout_dbm"], [-13, -3.1, 5.5])
     assert np.array_equal(corners["ss_hot"]["gain_db"], [17, 16.9, 15.5])
+
+
+def test_failed_levels_are_left_out(tmp_path):
+    text = (CASES / "compression_record.txt").read_text()
+    text = text.replace("| -20 | 3.0 | 23 |", "| -20 | failed |  |")
+    text = text.replace("| -30 | -13 | 17 |", "| -30 | failed |  |").replace("| -20 | -3.1 | 16.9 |", "| -20 | failed |  |")
+    path = tmp_path / "compression.txt"
+    path.write_text(text)
+    _, corners, failed = plots.compression_record(path)
+    assert list(corners) == ["tt"] and np.array_equal(corners["tt"]["pin_dbm"], [-30, -10])
+    assert failed == [("tt", -20.0), ("ss_hot", -30.0), ("ss_hot", -20.0)]
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled row", "no corner", "gain column lost"])

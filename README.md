@@ -28,21 +28,54 @@ current, and with it the input match, is the same in both ranges.
 The output stage molvga_out is drawn (`layout/molvga_out.py`) and every row of
 `signoff/molvga.toml` is judged with it extracted (capacitance only); the other cells are
 simulated from their schematics. The extracted and model columns come from the `signoff run
-signoff/molvga.toml` run of revision be24e1c. The schematic column comes from `signoff sim
+signoff/molvga.toml` run of revision ba22242, and the molvga_out row from `signoff run
+signoff/molvga_out.toml` of the same revision. The schematic column comes from `signoff sim
 signoff/molvga.toml sparam noise bias_loop --schematic --samples 0` at the same five corners on
 the same revision; the function and model benches were not run on the schematic. Typical is tt,
 2.5 V, 27 C; the worst is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where
 marked, over 20 fixed-seed mismatch samples at tt. The datasheet, `doc/datasheet.rst`, gives the
 curves and the figures per corner.
 
-RESULTS_TABLE
+| Figure | Limit | Extracted, typical | Extracted, worst | Schematic, worst | Bench |
+|---|---|---|---|---|---|
+| Gain at 60 GHz, high range | at least 14 dB | 25.0 dB | 18.4 dB (ss_hot) | 20.4 dB (ss_hot) | sparam |
+| -3 dB band, high range | covers 56 to 64 GHz | 43.4 to 73.2 GHz | 46.8 GHz lower edge (ff_cold), 68.6 GHz upper edge (ss_hot) | 56.3 GHz lower edge (ff_cold), missed; 76.9 GHz upper edge (ss_hot) | sparam |
+| Range step at 60 GHz | 12.0 ± 0.6 dB | 12.11 dB | 11.96 dB (ss_hot), 12.17 dB (ff_hot); 12.00 to 12.23 dB over mismatch | 12.22 to 12.28 dB | sparam |
+| Phase change between ranges | at most 10 deg | 5.9 deg | 7.7 deg (ss_hot); 6.1 deg over mismatch | 6.8 deg (ss_hot) | sparam |
+| K, 1 to 110 GHz, high and low range | above 1 | 27.8, 109 | 10.5, 68.5 (ff_cold) | 12.2, 67.4 (ff_cold) | sparam |
+| abs(delta), 1 to 110 GHz, high and low range | below 1 | 0.93, 0.92 | 0.93, 0.92 (ff_cold) | 0.93, 0.91 (ff_cold) | sparam |
+| Supply power | at most 110 mW | 100.9 mW | | not run | function |
+| Highest DC Vce of any HBT | at most 1.5 V | 1.30 V | 1.39 V (ff_cold) | not run | function |
+| Transient gain from power-up, high range | at least 14 dB | 24.7 dB | | not run | function |
+| Transient range step | 12.0 ± 0.6 dB | 12.08 dB | 11.93 dB (ss_hot), 12.14 dB (ff_hot) | not run | function |
+| Phase margin of the bias loops | at least 45 deg | 56.9 deg | 52.6 deg (ff_cold) | 53.6 deg (ff_cold) | bias_loop |
+| Output 1 dB compression, from the model | at least 4 dBm | 9.1 dBm | 5.7 dBm (ss_hot) | | model |
+| Model against transistors, 60 GHz gain | at most 0.5 dB | 0.003 dB | 0.004 dB (ss_hot) | | model |
+| S11, 56 to 64 GHz (stretch) | below -10 dB | -11.3 dB | -6.9 dB (ff_cold), missed at four corners | -6.9 dB (ff_cold), missed at four corners | sparam |
+| Noise figure at 60 GHz (stretch) | below 8 dB | 4.7 dB | 6.5 dB (ss_hot) | 6.4 dB (ss_hot) | noise |
 
 Rows of our own (extracted core):
 
-OWN_TABLE
+| Row | Limit | Typical | Worst | Bench |
+|---|---|---|---|---|
+| dump_ripple, dump node against the output swing | at most 0.05 | 0.019 | 0.020 (ff_hot) | sparam |
+| power_up_range, low range with VDDD absent against the low range | -1 to 1 dB | -0.01 dB | -0.04 dB (ss_hot) | function |
+| power_up_bases, steering bases against their rail with VDDD absent | at most 50 mV | 1.2 mV | 4.1 mV (ss_hot) | function |
+| range_settle_gain, output within 0.1 dB after a RANGE edge | at most 5 ns | 1.8 ns | 3.1 ns (ss_hot) | function |
+| range_settle_phase, output within 1 deg after a RANGE edge | at most 3 ns | 1.4 ns | 1.7 ns (ss_hot) | function |
+| self_heating, junction rise of the output CE | at least 5 K | 14.2 K | 12.9 K (ss_hot) | function |
+| power_up_vce, highest Vce of a conducting HBT at power-up (stretch) | at most 1.6 V | 2.24 V, missed | 2.38 V (ff_cold), missed | function |
+| op1db_agreement, model's OP1dB against a transistor bracket around it, tt only | at most 0.5 dB | 0.02 dB | | model |
+| step of molvga_out alone (`signoff/molvga_out.toml`) | 12.0 ± 0.6 dB | 12.06 dB | 11.93 dB (ss_hot), 12.12 dB (ff_hot) | out |
+
+The settling rows drive RANGE from an ideal 50 ps edge through 200 ohm. At ss_hot the 0.1 dB
+point lies on a slow tail while the rail loops restore the VHI-VLO gap, so the drive moves it: a
+copy of the bench with RANGE from sg13g2_buf_2 gave 3.8 ns (datasheet, "Range change").
 
 Both CE stages take their base bias from their mirror's helper through a choke, so the mean
 current rises with drive and the output 1 dB compression point clears 4 dBm at every corner. The
+VCC current rises with it, to 58.9 mA at -9 dBm input at tt and 96.2 mA at ff_cold (compression
+record at 964d9d3, whose circuit is that of ba22242); budget the supply for full drive. The
 model opens the amplifier at the input stage's cascode collector and agrees with the transistors
 within 0.12 dB where the compression record has both (`make compression`). Every bench starts
 each range's operating point from a power-up transient, which converges at every corner, every
@@ -65,7 +98,7 @@ listed in `signoff/pending`.
 | VDDD | supply | 1.2 V logic supply of the range input; the low range is selected while it is absent |
 | GND | supply | ground |
 | IREF | in | 100 uA reference current pushed into the pin |
-| RANGE | in | VDDD-level logic, high selects the high range |
+| RANGE | in | VDDD-level logic, high selects the high range; driven from a VDDD CMOS logic gate, since a slow or resistive drive can make the range selects oscillate while RANGE passes mid-supply |
 
 ## Cells
 
@@ -150,8 +183,8 @@ drive each half from either end give the ABCD matrix of every block, with the in
 collector held at its DC voltage by an ideal source behind a 1 uH choke. Their cascade gives gain
 and phase at 60 GHz in each range, the step and the phase change. The bench also runs the whole
 amplifier and prints `gain_error_db`, the larger model-to-transistor gain difference of the two
-ranges. Every block run starts from the whole amplifier's operating point in the same range
-(`.nodeset`).
+ranges. The whole amplifier's operating point in each range starts from a power-up in that
+range, as in the benches, and every block run starts from it (`.nodeset`).
 
 - Noise: .noise of the input half at 60 GHz into a noiseless port at c1, referred to a noiseless
   50 ohm source, and .noise of the output half referred to its Norton source below. Each noise
@@ -163,7 +196,10 @@ ranges. Every block run starts from the whole amplifier's operating point in the
   tone current in parallel with the input half's output admittance (a resistor and a capacitor at
   60 GHz, both returned through 1 nF). Each half's gain against its drive is interpolated in the
   square of the amplitude, and the two are cascaded to the input power at which the total gain
-  has fallen 1 dB. `op1db_dbm` is the output power there. `compression_drift_db` is the largest
+  has fallen 1 dB. The output half runs one level more, 2 dB above the highest drive that the
+  input half's levels map to at small signal, because an input half whose gain rises with drive
+  reaches past that, and the search for the 1 dB point ends where a later stage would leave its
+  levels. `op1db_dbm` is the output power there. `compression_drift_db` is the largest
   change of a half's gain over the last 0.25 ns of a level, up to the 1 dB point.
 - Transistor bracket (at tt): the whole amplifier on transistors in one transient, at -40 dBm and
   then 3 ns at each of three levels 1 dB apart around the model's input 1 dB point.
@@ -175,6 +211,10 @@ ranges. Every block run starts from the whole amplifier's operating point in the
 - Mismatch (at tt, where the 300-sample record stands): five sensitivity runs with one pair's
   signal or dump side at 1.1 times its area, or one degeneration 10% longer, give the step and
   phase sigma from the kit's sigmas (5% for the four draws of a side, 1.2% for rsil).
+
+The output half's transient, the longest run, goes beside the mismatch, noise and input-half
+runs, so the bench takes about 7 minutes at tt and 4 to 5 minutes at the other corners on about
+two cores.
 
 `make compression` runs the transistor power sweep and the model at all five corners, and its
 record, "Gain compression at 60 GHz, high range", sets the two output 1 dB points side by side.

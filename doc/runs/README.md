@@ -12,7 +12,7 @@ same revision gives the same record.
 | crossings.txt | `make crossings` | the bias, range, sparam and noise benches at tt and at six points beyond the locked corners, with every row judged at each point and the figures of each bench side by side |
 | admittance.txt | `make admittance` | the admittance looking into OUT of molvga_out at 60 GHz in both ranges, and that of the output coil cell with its load |
 | selfheating.txt | `make selfheating` | output and input CE currents, their junction temperature rise and the VCC current from -20 to 85 C at tt |
-| compression.txt | `make compression` | the whole amplifier on transistors at 60 GHz in the high range, input levels from -45 to -9 dBm at tt and ss_cold: output power, gain, compression, settling and VCC current, and the output 1 dB compression point of each corner |
+| compression.txt | `make compression` | the whole amplifier on transistors at 60 GHz in the high range, input levels from -45 to -9 dBm at the five corners: output power, gain, compression, settling and VCC current, and the output 1 dB compression point of each corner beside the model's |
 
 The crossing points are defined in `signoff/runs/molvga_runs.toml`, which also holds the
 admittance and self-heating benches. The signoff target of the Makefile does not read that
