@@ -253,9 +253,8 @@ Range edges at ss_hot
   two rails. With it the gap stays near 222 mV at ss_hot, and the output settled in 2.6 ns and
   1.9 ns at ss_hot and in 1.9 ns and 1.5 ns at tt (function bench on the extracted core, dev runs
   of the circuit at 4b79371). An 8 pF capacitor gave 2.1 ns at ss_hot, but took the VLO loop
-  margin to 53 deg against 58 deg with 4 pF and 66 deg without (bias_loop at ss_hot). On the
-  circuit with choke-fed CE bases the figures are 3.1 ns and 1.7 ns at ss_hot and 1.8 ns and
-  1.4 ns at tt, with the gap at least 210 mV at every corner (signoff run at ba22242).
+  margin to 53 deg against 58 deg with 4 pF and 66 deg without (bias_loop at ss_hot). The
+  figures of the present circuit are in the datasheet, "Range change".
 
 Range settling with a kit buffer
   The function bench drives RANGE from an ideal 50 ps edge through 200 ohm. A copy of the bench
@@ -263,8 +262,7 @@ Range settling with a kit buffer
   ba22242 and not committed, gave 3.8 ns to 0.1 dB and 2.4 ns to 1 deg after the falling edge and
   2.6 ns and 2.05 ns after the rising edge, against 3.1, 1.7, 2.3 and 1.7 ns in the bench. Another
   copy with the tone left on through the rising edge gave the bench's figures to 0.05 ns. The
-  0.1 dB point lies on a slow tail (0.10 dB off 3 ns after the falling edge, 0.05 dB at 7 ns)
-  while the rail loops bring the VHI-VLO gap back from 222 mV to 304 mV over about 50 ns, so a
+  0.1 dB point lies on a slow tail while the rail gap recovers (datasheet, "Range change"), so a
   few hundredths of a dB in the tail move the figure by nanoseconds. The own row
   ``range_settle_gain`` (at most 5 ns) is met in both. A larger span capacitor would shorten the
   tail at the cost of VLO loop margin (note above).
@@ -276,6 +274,14 @@ RANGE driven slowly
   over 150 ns at ff_hot while RANGE passed 0.58 to 0.66 V, and switched once at tt. The port
   tables of the README and the datasheet now ask for RANGE from a VDDD CMOS logic gate. The
   cell is unchanged.
+
+Datasheet plots refused the records
+  ``make datasheet`` drew no compression plot, because the plot's reader stopped at the levels
+  that the compression record marks as failed (one at ss_cold and ss_hot, all of ff_hot), and no
+  mismatch plot, because the tt mismatch record at 4b79371 predated the title the reader expects.
+  The reader now leaves a failed level out and names the count in the plot's footer, and leaves
+  out a corner with fewer than two levels that ran (``tests/test_plots.py``). The mismatch records
+  were rerun at ba22242.
 
 Rail decoupling and range changes
   A range change moves about 0.55 pC of base charge from VHI to VLO. We first tried 20 pF of

@@ -192,8 +192,7 @@ were read at a RANGE edge and at power-up. The cases below came from that readin
      - VHI pull-up 800 ohm with a wider follower, and rail compensation split between GND and
        VCC, so the rails come up with VCC before the stage currents. That left 7.1 ns at
        ss_hot, where the rails still closed to 145 mV apart. A 4 pF capacitor across VHI and
-       VLO now holds the gap near 222 mV, and the edge settles in 3.1 ns (gain) and 1.7 ns
-       (phase) at ss_hot (signoff run at ba22242). The power-up Vce is still above 1.6 V for a few ns (the bias source
+       VLO now holds the gap near 222 mV, and both settling rows are met at every corner. The power-up Vce is still above 1.6 V for a few ns (the bias source
        reference while the IB gate node slews, and the steering devices at the end of the VCC
        ramp).
      - Own rows ``range_settle_gain`` and ``range_settle_phase`` at every corner; stretch row

@@ -11,6 +11,8 @@ from molvga.function import amplitude, mean, period_window, phasor
 from molvga.raw import RawError, read_raw, vector
 from molvga.runs import RunsError, header, judge_sim, load_config, markdown, read_run, read_sim
 
+FAILED = "failed"  # the output cell of a level whose run failed, read back by molvga.plots
+
 RAW = "compression.raw"
 BENCH = "compression"
 LOAD = 50.0
@@ -281,7 +283,7 @@ def record(folders, levels, config, model):
         rows = []
         for value, run, failure in runs:
             if failure:
-                rows.append([f"{value:g}", "failed", "", "", "", ""])
+                rows.append([f"{value:g}", FAILED, "", "", "", ""])
                 continue
             figures = run.figures
             rows.append([f"{value:g}", fixed(figures["pout_dbm"], 2), fixed(figures["gain_db"], 3),

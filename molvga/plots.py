@@ -5,6 +5,7 @@ import re
 import shlex
 import sys
 import textwrap
+from collections import Counter
 from pathlib import Path
 
 import matplotlib
@@ -14,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image, PngImagePlugin  # noqa: E402
 
-from molvga import function, rf, runs  # noqa: E402
+from molvga import compression as sweep, function, rf, runs  # noqa: E402
 from molvga.raw import RawError, read_raw, vector  # noqa: E402
 from molvga.touchstone import EXTRACTED, RunFailed, corner_runs, corner_sparameters  # noqa: E402
 
@@ -150,7 +151,7 @@ def compression_record(path):
         rows = []
         for cells in runs.table_rows("\n".join(lines)):
             try:
-                if len(cells) > columns[1] and cells[columns[1]] == "failed":
+                if len(cells) > columns[1] and cells[columns[1]] == sweep.FAILED:
                     failed.append((corner, float(cells[columns[0]])))
                     continue
                 rows.append([float(cells[index]) for index in columns])
@@ -398,10 +399,10 @@ def compression(record, model, path, made):
         record_commands, corners, failed = compression_record(record)
         commands += record_commands
         sources.append(f"The points are transistor runs, {EXTRACTED}")
-        lost = sorted({corner for corner, _ in failed}, key=list(COLOURS).index)
+        lost = Counter(corner for corner, _ in failed)
         if lost:
-            sources.append("Levels that failed in the record are left out: " + ", ".join(
-                f"{corner} {len([1 for name, _ in failed if name == corner])}" for corner in lost))
+            sources.append("Levels that failed in the record are left out: "
+                           + ", ".join(f"{corner} {count}" for corner, count in lost.items()))
     levels = None
     if model is not None:
         model_command, found, failures = corner_runs(model, "model", ["tt"])

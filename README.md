@@ -68,14 +68,10 @@ Rows of our own (extracted core):
 | op1db_agreement, model's OP1dB against a transistor bracket around it, tt only | at most 0.5 dB | 0.02 dB | | model |
 | step of molvga_out alone (`signoff/molvga_out.toml`) | 12.0 ± 0.6 dB | 12.06 dB | 11.93 dB (ss_hot), 12.12 dB (ff_hot) | out |
 
-The settling rows drive RANGE from an ideal 50 ps edge through 200 ohm. At ss_hot the 0.1 dB
-point lies on a slow tail while the rail loops restore the VHI-VLO gap, so the drive moves it: a
-copy of the bench with RANGE from sg13g2_buf_2 gave 3.8 ns (datasheet, "Range change").
-
 Both CE stages take their base bias from their mirror's helper through a choke, so the mean
 current rises with drive and the output 1 dB compression point clears 4 dBm at every corner. The
-VCC current rises with it, to 58.9 mA at -9 dBm input at tt and 96.2 mA at ff_cold (compression
-record at 964d9d3, whose circuit is that of ba22242); budget the supply for full drive. The
+VCC current rises with it; the datasheet gives it under drive at each corner. The settling rows
+drive RANGE from an ideal 50 ps edge, and the datasheet gives how the drive moves them. The
 model opens the amplifier at the input stage's cascode collector and agrees with the transistors
 within 0.12 dB where the compression record has both (`make compression`). Every bench starts
 each range's operating point from a power-up transient, which converges at every corner, every
